@@ -1,0 +1,24 @@
+copstart unloaded output at the highest input
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/copstart.spice
+.include $ROOT/spice/tank.spice
+
+* GENERATOR
+vgen gen 0 pwl(0 0 100n {vdd})
+rgen gen vin 5
+
+* DIE AND INDUCTORS
+xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
+
+* LOADS
+cout vout 0 5p
+cpg pg 0 6p  $ pad and microcontroller input
+
+.control
+set num_threads=1
+save v(vout)
+tran 0.5n 30u 0 1n
+write noload.raw v(vout)
+.endc
+.end

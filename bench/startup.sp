@@ -1,0 +1,28 @@
+copstart start-up from a generator step
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/copstart.spice
+.include $ROOT/spice/tank.spice
+
+* GENERATOR
+vgen gen 0 pwl(0 0 100n {vdd})
+rgen gen vin_source 5
+vsense vin_source vin 0
+
+* DIE AND INDUCTORS
+xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
+
+* LOADS
+cout vout 0 5p
+vload vout load 0
+iload load 0 1u
+cpg pg 0 6p  $ pad and microcontroller input
+
+.control
+set num_threads=1
+save v(vout) v(vin) i(vsense) i(vload) v(pg) v(xdie.vref) v(g1) v(g2)
+tran 0.5n 16u 0 1n
+let vref = v(xdie.vref)
+write startup.raw v(vout) v(vin) i(vsense) i(vload) v(pg) vref v(g1) v(g2)
+.endc
+.end

@@ -1,0 +1,68 @@
+# Figures of the start-up transient from startup.raw.
+set here [file dirname [info script]]
+source [file join $here raw.tcl]
+source [file join $here wave.tcl]
+source [file join $here report.tcl]
+
+set stepTime 0.0
+set window 1e-6
+
+set wave [report::load [report::raw_path startup.raw]]
+lassign [report::signals $wave {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(g1) v(g2)}] \
+    time vout vin iin iload pg vref g1 g2
+
+set stop [lindex $time end]
+set start [expr {$stop - $window}]
+set pgMargin [wave::difference $pg [wave::scaled $vout 0.5]]
+
+# OUTPUT AND POWER
+report::figure t09_us %.4f {
+    expr {([wave::first_crossing $time $vout 0.9 rise] - $stepTime) * 1e6}
+}
+report::figure vout_v %.4f {
+    wave::mean $time $vout $start $stop
+}
+set inputPower [wave::product $vin $iin]
+report::figure pin_uw %.3f {
+    expr {[wave::mean $time $inputPower $start $stop] * 1e6}
+}
+report::figure pce_pct %.3f {
+    set output [wave::mean $time [wave::product $vout $iload] $start $stop]
+    set input [wave::mean $time $inputPower $start $stop]
+    if {$input <= 0} {
+        error "input power $input is not positive"
+    }
+    expr {100.0 * $output / $input}
+}
+
+# POWER-GOOD AND REFERENCE
+report::figure pg_v %.4f {
+    wave::mean $time $pg $start $stop
+}
+report::figure pg_rise_v %.4f {
+    wave::at $time $vout [wave::first_crossing $time $pgMargin 0 rise]
+}
+report::figure pg_edges %d {
+    llength [wave::crossings $time $pgMargin 0 rise]
+}
+report::figure vref_err_pct %.3f {
+    set final [wave::mean $time $vref $start $stop]
+    set atRise [wave::at $time $vref [wave::first_crossing $time $pgMargin 0 rise]]
+    if {$final <= 0} {
+        error "settled reference $final is not positive"
+    }
+    expr {100.0 * abs($atRise - $final) / $final}
+}
+
+# OSCILLATOR
+set broken [catch {wave::oscillation $time $g1 $g2 $start $stop} oscillation options]
+foreach {name key scale} {phase_deg phase 1 amplitude_v amplitude 1 frequency_mhz frequency 1e-6} {
+    report::figure $name %.3f {
+        if {$broken} {
+            throw [dict get $options -errorcode] $oscillation
+        }
+        expr {[dict get $oscillation $key] * $scale}
+    }
+}
+
+report::finish

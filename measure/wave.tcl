@@ -1,0 +1,167 @@
+# Measurements on sampled waveforms (time list, value list).
+namespace eval wave {}
+
+proc wave::fail {message} {
+    return -code error -errorcode {WAVE UNMEASURED} $message
+}
+
+# An event that did not happen in the run (a level never crossed, no
+# oscillation) is a result, not a broken measurement.
+proc wave::absent {message} {
+    return -code error -errorcode {WAVE ABSENT} $message
+}
+
+proc wave::check {time values} {
+    if {[llength $time] < 2 || [llength $time] != [llength $values]} {
+        wave::fail "waveform has [llength $time] times and [llength $values] values"
+    }
+}
+
+# Times where values cross level, linearly interpolated. direction is rise,
+# fall or either; a rising crossing starts strictly below the level.
+proc wave::crossings {time values level direction {after -inf}} {
+    wave::check $time $values
+    set found {}
+    set previousTime [lindex $time 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach t [lrange $time 1 end] value [lrange $values 1 end] {
+        set current [expr {$value - $level}]
+        set rising [expr {$previous < 0 && $current >= 0}]
+        set falling [expr {$previous > 0 && $current <= 0}]
+        if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+            set crossing [expr {$previousTime + ($t - $previousTime) * $previous / ($previous - $current)}]
+            if {$crossing >= $after} {
+                lappend found $crossing
+            }
+        }
+        set previousTime $t
+        set previous $current
+    }
+    return $found
+}
+
+proc wave::first_crossing {time values level direction {after -inf}} {
+    set found [wave::crossings $time $values $level $direction $after]
+    if {[llength $found] == 0} {
+        wave::absent "no $direction crossing of $level"
+    }
+    return [lindex $found 0]
+}
+
+proc wave::difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        wave::fail "signals differ in length"
+    }
+    lmap a $first b $second {expr {$a - $b}}
+}
+
+proc wave::scaled {values factor} {
+    lmap value $values {expr {$value * $factor}}
+}
+
+proc wave::product {first second} {
+    if {[llength $first] != [llength $second]} {
+        wave::fail "signals differ in length"
+    }
+    lmap a $first b $second {expr {$a * $b}}
+}
+
+# Value at time t, linearly interpolated.
+proc wave::at {time values t} {
+    wave::check $time $values
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        wave::fail "time $t outside the run"
+    }
+    set index [lsearch -sorted -real -bisect $time $t]
+    if {$index >= [llength $time] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $time $index]
+    set t1 [lindex $time [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+# Time average from start to stop (trapezoidal, over uneven steps).
+proc wave::mean {time values start stop} {
+    wave::check $time $values
+    if {$stop <= $start || $start < [lindex $time 0] || $stop > [lindex $time end]} {
+        wave::fail "window $start to $stop outside the run"
+    }
+    set area 0.0
+    set previousTime $start
+    set previous [wave::at $time $values $start]
+    set first [expr {[lsearch -sorted -real -bisect $time $start] + 1}]
+    foreach t [lrange $time $first end] value [lrange $values $first end] {
+        if {$t >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $previous) * ($t - $previousTime)}]
+        set previousTime $t
+        set previous $value
+    }
+    set last [wave::at $time $values $stop]
+    set area [expr {$area + 0.5 * ($last + $previous) * ($stop - $previousTime)}]
+    expr {$area / ($stop - $start)}
+}
+
+proc wave::extreme {time values start stop which} {
+    wave::check $time $values
+    set best {}
+    foreach t $time value $values {
+        if {$t < $start || $t > $stop} {
+            continue
+        }
+        if {$best eq "" || ($which eq "max" && $value > $best) || ($which eq "min" && $value < $best)} {
+            set best $value
+        }
+    }
+    if {$best eq ""} {
+        wave::fail "no sample between $start and $stop"
+    }
+    return $best
+}
+
+# Oscillation of a against b in a window: frequency, amplitude of a, and
+# the delay from a rising edge of a to the next rising edge of b in degrees.
+proc wave::oscillation {time a b start stop} {
+    set levelA [wave::mean $time $a $start $stop]
+    set levelB [wave::mean $time $b $start $stop]
+    set edgesA [wave::crossings $time $a $levelA rise $start]
+    set edgesB [wave::crossings $time $b $levelB rise $start]
+    set edgesA [lmap edge $edgesA {if {$edge > $stop} continue; set edge}]
+    set edgesB [lmap edge $edgesB {if {$edge > $stop} continue; set edge}]
+    if {[llength $edgesA] < 3} {
+        wave::absent "fewer than three cycles between $start and $stop"
+    }
+    set period [expr {([lindex $edgesA end] - [lindex $edgesA 0]) / ([llength $edgesA] - 1)}]
+
+    set sumCos 0.0
+    set sumSin 0.0
+    set pairs 0
+    foreach edge $edgesA {
+        set index [lsearch -real -sorted -bisect $edgesB $edge]
+        if {$index + 1 >= [llength $edgesB]} {
+            break
+        }
+        set next [lindex $edgesB [expr {$index + 1}]]
+        set angle [expr {6.283185307179586 * ($next - $edge) / $period}]
+        set sumCos [expr {$sumCos + cos($angle)}]
+        set sumSin [expr {$sumSin + sin($angle)}]
+        incr pairs
+    }
+    if {$pairs < 2} {
+        wave::absent "no edges of the second signal follow the first"
+    }
+    set degrees [expr {atan2($sumSin, $sumCos) * 57.29577951308232}]
+    if {$degrees < 0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    set high [wave::extreme $time $a $start $stop max]
+    set low [wave::extreme $time $a $start $stop min]
+    dict create frequency [expr {1.0 / $period}] amplitude [expr {($high - $low) / 2.0}] phase $degrees
+}

@@ -1,0 +1,134 @@
+# Writes the synthetic raw files that the measurement tests read, into this
+# folder. Generated at test time; the .raw files are not committed.
+set folder [file dirname [file normalize [info script]]]
+
+proc write_raw {path names columns {format binary}} {
+    set count [llength $names]
+    set points [llength [lindex $columns 0]]
+    set handle [open $path wb]
+    puts -nonewline $handle "Title: synthetic case for the measurement tests\n"
+    puts -nonewline $handle "Date: none\nPlotname: Transient Analysis\nFlags: real\n"
+    puts -nonewline $handle "No. Variables: $count\nNo. Points: $points\nVariables:\n"
+    set index 0
+    foreach name $names {
+        set kind [expr {$name eq "time" ? "time" : [string match i(* $name] ? "current" : "voltage"}]
+        puts -nonewline $handle "\t$index\t$name\t$kind\n"
+        incr index
+    }
+    if {$format eq "binary"} {
+        puts -nonewline $handle "Binary:\n"
+        for {set point 0} {$point < $points} {incr point} {
+            foreach column $columns {
+                puts -nonewline $handle [binary format q [lindex $column $point]]
+            }
+        }
+    } else {
+        puts -nonewline $handle "Values:\n"
+        for {set point 0} {$point < $points} {incr point} {
+            puts -nonewline $handle " $point"
+            foreach column $columns {
+                puts -nonewline $handle "\t[format %.12e [lindex $column $point]]\n"
+            }
+        }
+    }
+    close $handle
+}
+
+proc samples {stop step body} {
+    set values {}
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        lappend values [uplevel 1 [list apply [list t $body]] $t]
+    }
+    return $values
+}
+
+# START-UP: vout 1.2 V (1 - exp(-t/1us)), pg switched to vout at 5 us,
+# vref 0.3 V (1 - exp(-t/2us)), 30 MHz gates 0.4 V around 0.2 V
+proc startup_case {path phase {pgTime 5e-6} {format binary}} {
+    set pi 3.141592653589793
+    set stop 20e-6
+    set step 1e-9
+    set time [samples $stop $step {set t}]
+    set vout [samples $stop $step {expr {1.2 * (1 - exp(-$t / 1e-6))}}]
+    set vin [samples $stop $step {expr {0.195}}]
+    set iin [samples $stop $step {expr {200e-6}}]
+    set iload [samples $stop $step {expr {1e-6}}]
+    set pg [samples $stop $step [list expr "\$t >= $pgTime ? 1.2 * (1 - exp(-\$t / 1e-6)) : 0.0"]]
+    set vref [samples $stop $step {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
+    set g1 [samples $stop $step [list expr "0.2 + 0.4 * sin(2 * $pi * 30e6 * \$t)"]]
+    set g2 [samples $stop $step [list expr "0.2 + 0.4 * sin(2 * $pi * 30e6 * \$t - $phase * $pi / 180)"]]
+    write_raw $path {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(g1) v(g2)} \
+        [list $time $vout $vin $iin $iload $pg $vref $g1 $g2] $format
+}
+
+# PG RAMP: 0.01 V/us up to 1.05 V, hold 5 us, down to 0.7 V; pg follows vout
+# above 0.86 V rising and drops below 0.76 V falling
+proc pg_case {path rise fall {format binary}} {
+    set step 10e-9
+    set time {}
+    set vout {}
+    set pg {}
+    set high 0
+    for {set index 0} {$index * $step <= 140e-6} {incr index} {
+        set t [expr {$index * $step}]
+        if {$t <= 105e-6} {
+            set v [expr {$t * 1e4}]
+        } elseif {$t <= 110e-6} {
+            set v 1.05
+        } else {
+            set v [expr {1.05 - ($t - 110e-6) * 1e4}]
+        }
+        if {!$high && $v >= $rise && $t <= 105e-6} {
+            set high 1
+        } elseif {$high && $v <= $fall && $t > 110e-6} {
+            set high 0
+        }
+        lappend time $t
+        lappend vout $v
+        lappend pg [expr {$high ? $v : 0.0}]
+    }
+    write_raw $path {time v(vout) v(pg)} [list $time $vout $pg] $format
+}
+
+# NO LOAD: overshoot to a peak then settle, with the peak early or late
+proc noload_case {path peakTime} {
+    set stop 20e-6
+    set step 5e-9
+    set time [samples $stop $step {set t}]
+    set vout [samples $stop $step [list expr "1.5 + 0.2 * exp(-pow((\$t - $peakTime) / 1e-6, 2))"]]
+    write_raw $path {time v(vout)} [list $time $vout]
+}
+
+startup_case [file join $folder startup_antiphase.raw] 180
+startup_case [file join $folder startup_quadrature.raw] 90 5e-6 ascii
+startup_case [file join $folder startup_leading.raw] 270
+startup_case [file join $folder startup_no_pg.raw] 180 1.0
+pg_case [file join $folder pg_ramp.raw] 0.86 0.76
+pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
+noload_case [file join $folder noload_early.raw] 4e-6
+noload_case [file join $folder noload_late.raw] 16e-6
+
+# GARBLED FILES
+set handle [open [file join $folder pg_ramp.raw] rb]
+set whole [read $handle]
+close $handle
+set handle [open [file join $folder truncated.raw] wb]
+puts -nonewline $handle [string range $whole 0 [expr {[string length $whole] / 2}]]
+close $handle
+set handle [open [file join $folder no_data.raw] wb]
+puts -nonewline $handle [string range $whole 0 [expr {[string first "Binary:" $whole] - 1}]]
+close $handle
+set handle [open [file join $folder not_a_number.raw] wb]
+puts -nonewline $handle "Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vout)\tvoltage\nValues:\n 0\t0.0\n\t1.0\n 1\t1e-6\n\tbanana\n"
+close $handle
+set handle [open [file join $folder complex.raw] wb]
+puts -nonewline $handle "Title: x\nFlags: complex\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tv(vout)\tvoltage\nValues:\n 0\t1.0,0.0\n\t1.0,0.0\n"
+close $handle
+pg_case [file join $folder pg_missing_signal.raw] 0.86 0.76
+set handle [open [file join $folder pg_missing_signal.raw] rb]
+set text [read $handle]
+close $handle
+set handle [open [file join $folder pg_missing_signal.raw] wb]
+puts -nonewline $handle [string map {v(pg) v(xx)} $text]
+close $handle

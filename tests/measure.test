@@ -1,0 +1,101 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+
+# Runs a measurement script; returns exit status and its figures as a dict.
+proc measure {script raw} {
+    global root cases
+    set status [catch {exec tclsh [file join $root measure $script.tcl] [file join $cases $raw] 2>@1} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $code $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# START-UP
+test startup-1 {known answers of the start-up case} -body {
+    lassign [measure startup startup_antiphase.raw] code figures
+    list $code \
+        [near [dict get $figures t09_us] 1.3863 0.0002] \
+        [near [dict get $figures vout_v] 1.2 0.001] \
+        [near [dict get $figures pin_uw] 39.0 0.05] \
+        [near [dict get $figures pce_pct] 3.077 0.005] \
+        [near [dict get $figures pg_v] 1.2 0.001] \
+        [near [dict get $figures pg_rise_v] 1.1919 0.001] \
+        [dict get $figures pg_edges] \
+        [near [dict get $figures vref_err_pct] 8.205 0.01] \
+        [near [dict get $figures phase_deg] 180 0.5] \
+        [near [dict get $figures amplitude_v] 0.4 0.002] \
+        [near [dict get $figures frequency_mhz] 30 0.05]
+} -result {0 1 1 1 1 1 1 1 1 1 1 1}
+
+test startup-2 {a lagging quarter cycle reads 90 degrees (ASCII raw)} -body {
+    lassign [measure startup startup_quadrature.raw] code figures
+    list $code [near [dict get $figures phase_deg] 90 0.5]
+} -result {0 1}
+
+test startup-3 {a leading quarter cycle reads 270 degrees, not 90} -body {
+    lassign [measure startup startup_leading.raw] code figures
+    list $code [near [dict get $figures phase_deg] 270 0.5]
+} -result {0 1}
+
+test startup-4 {power-good that never rises leaves its figures out} -body {
+    lassign [measure startup startup_no_pg.raw] code figures
+    list $code [dict exists $figures pg_rise_v] [dict exists $figures vref_err_pct] \
+        [dict get $figures pg_edges] [near [dict get $figures vout_v] 1.2 0.001]
+} -result {0 0 0 0 1}
+
+# POWER-GOOD
+test pg-1 {rising and falling thresholds are not swapped} -body {
+    lassign [measure pg pg_ramp.raw] code figures
+    list $code \
+        [near [dict get $figures rise_v] 0.86 0.001] \
+        [near [dict get $figures fall_v] 0.76 0.001] \
+        [near [dict get $figures hyst_v] 0.10 0.001] \
+        [dict get $figures pg_edges]
+} -result {0 1 1 1 1}
+
+test pg-2 {the ASCII raw file gives the same thresholds} -body {
+    lassign [measure pg pg_ramp_ascii.raw] code figures
+    list $code [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures hyst_v] 0.10 0.001]
+} -result {0 1 1}
+
+test startup-5 {a raw file without the start-up signals fails} -body {
+    lassign [measure startup pg_ramp.raw] code figures
+    list [expr {$code != 0}] [dict exists $figures vout_v]
+} -result {1 0}
+
+# NO LOAD
+test noload-1 {the peak is found early or late} -body {
+    lassign [measure noload noload_early.raw] codeEarly early
+    lassign [measure noload noload_late.raw] codeLate late
+    list $codeEarly [near [dict get $early vmax_v] 1.7 0.001] \
+        $codeLate [near [dict get $late vmax_v] 1.7 0.001]
+} -result {0 1 0 1}
+
+# BROKEN INPUTS
+foreach {name raw} {
+    missing nothere.raw
+    truncated truncated.raw
+    no-data no_data.raw
+    not-a-number not_a_number.raw
+    complex complex.raw
+    missing-signal pg_missing_signal.raw
+} {
+    test broken-$name "$raw fails with no figure" -body {
+        lassign [measure pg $raw] code figures
+        list [expr {$code != 0}] [dict size $figures]
+    } -result {1 0}
+}
+
+cleanupTests
