@@ -13,15 +13,17 @@ xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
 xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
 
 * LOADS
+* The 1 uA sink fades out below 0.1 V, as a real load does, so that it
+* cannot pull vout below ground before the pump runs.
 cout vout 0 5p
 vload vout load 0
-iload load 0 1u
+bload load 0 i = 1u * tanh(max(v(load), 0) / 25m)
 cpg pg 0 6p  $ pad and microcontroller input
 
 .control
 set num_threads=1
 save v(vout) v(vin) i(vsense) i(vload) v(pg) v(xdie.vref) v(g1) v(g2)
-tran 0.5n 16u 0 1n
+tran 0.5n 20u 0 1n
 let vref = v(xdie.vref)
 write startup.raw v(vout) v(vin) i(vsense) i(vload) v(pg) vref v(g1) v(g2)
 .endc

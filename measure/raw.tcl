@@ -111,13 +111,15 @@ proc raw::read {path} {
     return [dict create names $names columns $columns]
 }
 
-# A named signal; voltages may be given as v(x) or x, currents as i(x) or x#branch.
+# A named signal; v(x), i(x) and x match one another, and i(x) matches x#branch.
 proc raw::signal {wave name} {
     set columns [dict get $wave columns]
     set name [string tolower $name]
     set candidates [list $name]
     if {[regexp {^v\((.*)\)$} $name -> bare]} {
         lappend candidates $bare
+    } else {
+        lappend candidates "v($name)" "i($name)"
     }
     if {[regexp {^i\((.*)\)$} $name -> bare]} {
         lappend candidates "$bare#branch"

@@ -13,6 +13,7 @@ lassign [report::signals $wave {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(v
 
 set stop [lindex $time end]
 set start [expr {$stop - $window}]
+set pg [wave::logic $pg $vout]
 set pgMargin [wave::difference $pg [wave::scaled $vout 0.5]]
 
 # OUTPUT AND POWER
@@ -43,7 +44,7 @@ report::figure pg_rise_v %.4f {
     wave::at $time $vout [wave::first_crossing $time $pgMargin 0 rise]
 }
 report::figure pg_edges %d {
-    llength [wave::crossings $time $pgMargin 0 rise]
+    wave::edges $time $pg $vout
 }
 report::figure vref_err_pct %.3f {
     set final [wave::mean $time $vref $start $stop]

@@ -66,6 +66,34 @@ proc wave::product {first second} {
     lmap a $first b $second {expr {$a * $b}}
 }
 
+# Rising edges of a logic signal against its own supply: an edge counts
+# when the signal passes high * supply after it was last below low * supply,
+# so ripple on a slow edge is not taken for chatter. The signal is taken as
+# low at the start, so one that tracks its supply from power-up counts.
+proc wave::edges {time values supply {low 0.3} {high 0.7}} {
+    wave::check $time $values
+    set count 0
+    set armed 1
+    foreach value $values level $supply {
+        if {$value < $low * $level} {
+            set armed 1
+        } elseif {$armed && $level > 0 && $value > $high * $level} {
+            incr count
+            set armed 0
+        }
+    }
+    return $count
+}
+
+# A logic output as seen by its receiver: held at 0 while its supply is
+# below floor, where no logic level is defined.
+proc wave::logic {values supply {floor 0.1}} {
+    if {[llength $values] != [llength $supply]} {
+        wave::fail "signals differ in length"
+    }
+    lmap value $values level $supply {expr {$level < $floor ? 0.0 : $value}}
+}
+
 # Value at time t, linearly interpolated.
 proc wave::at {time values t} {
     wave::check $time $values

@@ -75,6 +75,22 @@ test startup-5 {a raw file without the start-up signals fails} -body {
     list [expr {$code != 0}] [dict exists $figures vout_v]
 } -result {1 0}
 
+test pg-3 {ripple on a slow pg edge is one edge and no fall} -body {
+    lassign [measure pg pg_slow_edge.raw] code figures
+    list $code [dict get $figures pg_edges] [expr {[dict get $figures rise_v] > 1.1}] \
+        [dict exists $figures fall_v]
+} -result {0 1 1 0}
+
+test pg-4 {pg that drops and rises again gives two edges} -body {
+    lassign [measure pg pg_chatter.raw] code figures
+    dict get $figures pg_edges
+} -result 2
+
+test edges-1 {a low pg on a supply at or below zero is no edge} -body {
+    source [file join $root measure wave.tcl]
+    wave::edges {0 1e-6 2e-6 3e-6} {0.0 0.0 1.0 1.0} {-1e-22 0.0 1.0 1.0}
+} -result 1
+
 # NO LOAD
 test noload-1 {the peak is found early or late} -body {
     lassign [measure noload noload_early.raw] codeEarly early

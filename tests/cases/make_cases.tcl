@@ -91,6 +91,23 @@ proc pg_case {path rise fall {format binary}} {
     write_raw $path {time v(vout) v(pg)} [list $time $vout $pg] $format
 }
 
+# PG EDGES: a slow pg edge with 20 mV of supply ripple, and pg that drops
+# back to 0 for 2 us after its first rise
+proc edge_case {path chatter} {
+    set pi 3.141592653589793
+    set stop 20e-6
+    set step 2e-9
+    set time [samples $stop $step {set t}]
+    set vout [samples $stop $step [list expr "1.2 + 0.02 * sin(2 * $pi * 22e6 * \$t)"]]
+    if {$chatter} {
+        set body {expr {$t < 4e-6 || ($t > 8e-6 && $t < 10e-6) ? 0.0 : 1.2}}
+    } else {
+        set body {expr {$t < 4e-6 ? 0.0 : min(1.2, ($t - 4e-6) * 0.15e6)}}
+    }
+    set pg [samples $stop $step $body]
+    write_raw $path {time v(vout) v(pg)} [list $time $vout $pg]
+}
+
 # NO LOAD: overshoot to a peak then settle, with the peak early or late
 proc noload_case {path peakTime} {
     set stop 20e-6
@@ -106,6 +123,8 @@ startup_case [file join $folder startup_leading.raw] 270
 startup_case [file join $folder startup_no_pg.raw] 180 1.0
 pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
+edge_case [file join $folder pg_slow_edge.raw] 0
+edge_case [file join $folder pg_chatter.raw] 1
 noload_case [file join $folder noload_early.raw] 4e-6
 noload_case [file join $folder noload_late.raw] 16e-6
 

@@ -1,0 +1,45 @@
+.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg
+* Each inductor is an ideal L with a series and a parallel resistor that each
+* give Q = 16 at f, so Q peaks at 8 at the typical oscillation frequency and is
+* lower at every other one.
+.param w={6.2831853*f}
+.param rs1={w*l1/16} rp1={16*w*l1} rs2={w*l2/16} rp2={16*w*l2}
+
+* DRAIN INDUCTORS L1
+la1 vin xa1 {l1}
+rsa1 xa1 d1 {rs1}
+rpa1 vin d1 {rp1}
+la2 vin xa2 {l1}
+rsa2 xa2 d2 {rs1}
+rpa2 vin d2 {rp1}
+la3 vin xa3 {l1}
+rsa3 xa3 d3 {rs1}
+rpa3 vin d3 {rp1}
+la4 vin xa4 {l1}
+rsa4 xa4 d4 {rs1}
+rpa4 vin d4 {rp1}
+
+* GATE INDUCTORS L2
+lb1 d1 xb1 {l2}
+rsb1 xb1 g2 {rs2}
+rpb1 d1 g2 {rp2}
+lb2 d2 xb2 {l2}
+rsb2 xb2 g3 {rs2}
+rpb2 d2 g3 {rp2}
+lb3 d3 xb3 {l2}
+rsb3 xb3 g4 {rs2}
+rpb3 d3 g4 {rp2}
+lb4 d4 xb4 {l2}
+rsb4 xb4 g1 {rs2}
+rpb4 d4 g1 {rp2}
+
+* PAD AND BOARD LOAD
+cd1 d1 vss 1p
+cd2 d2 vss 1p
+cd3 d3 vss 1p
+cd4 d4 vss 1p
+cg1 g1 vss 1p
+cg2 g2 vss 1p
+cg3 g3 vss 1p
+cg4 g4 vss 1p
+.ends tank
