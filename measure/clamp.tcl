@@ -1,8 +1,5 @@
 # Clamp leakage and sink current from the DC sweep in clamp.raw.
-set here [file dirname [info script]]
-source [file join $here raw.tcl]
-source [file join $here wave.tcl]
-source [file join $here report.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path clamp.raw]]
 lassign [report::signals $wave {v(vout) iclamp}] vout current

@@ -1,8 +1,5 @@
 # Highest output of the unloaded converter from noload.raw.
-set here [file dirname [info script]]
-source [file join $here raw.tcl]
-source [file join $here wave.tcl]
-source [file join $here report.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path noload.raw]]
 lassign [report::signals $wave {time v(vout)}] time vout

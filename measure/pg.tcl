@@ -1,8 +1,5 @@
 # Power-good thresholds on the slow ramp from pg.raw.
-set here [file dirname [info script]]
-source [file join $here raw.tcl]
-source [file join $here wave.tcl]
-source [file join $here report.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path pg.raw]]
 lassign [report::signals $wave {time v(vout) v(pg)}] time vout pg

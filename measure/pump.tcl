@@ -1,8 +1,5 @@
 # Per-stage gain of the pump driven by sine gates, from pump.raw.
-set here [file dirname [info script]]
-source [file join $here raw.tcl]
-source [file join $here wave.tcl]
-source [file join $here report.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path pump.raw]]
 set nodes {v(vin)}

@@ -49,6 +49,20 @@ proc report::figure {name format body} {
     puts [format "%s = $format" $name $value]
 }
 
+# Frequency, amplitude and phase of a against b, measured once and printed
+# as the figures named in spec (name key scale ...).
+proc report::oscillation {time a b start stop spec} {
+    set broken [catch {wave::oscillation $time $a $b $start $stop} result options]
+    foreach {name key scale} $spec {
+        report::figure $name %.3f {
+            if {$broken} {
+                throw [dict get $options -errorcode] $result
+            }
+            expr {[dict get $result $key] * $scale}
+        }
+    }
+}
+
 proc report::finish {} {
     variable failed
     exit $failed

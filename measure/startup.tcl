@@ -1,8 +1,5 @@
 # Figures of the start-up transient from startup.raw.
-set here [file dirname [info script]]
-source [file join $here raw.tcl]
-source [file join $here wave.tcl]
-source [file join $here report.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 set stepTime 0.0
 set window 1e-6
@@ -56,14 +53,7 @@ report::figure vref_err_pct %.3f {
 }
 
 # OSCILLATOR
-set broken [catch {wave::oscillation $time $g1 $g2 $start $stop} oscillation options]
-foreach {name key scale} {phase_deg phase 1 amplitude_v amplitude 1 frequency_mhz frequency 1e-6} {
-    report::figure $name %.3f {
-        if {$broken} {
-            throw [dict get $options -errorcode] $oscillation
-        }
-        expr {[dict get $oscillation $key] * $scale}
-    }
-}
+report::oscillation $time $g1 $g2 $start $stop \
+    {phase_deg phase 1 amplitude_v amplitude 1 frequency_mhz frequency 1e-6}
 
 report::finish

@@ -99,7 +99,42 @@ test noload-1 {the peak is found early or late} -body {
         $codeLate [near [dict get $late vmax_v] 1.7 0.001]
 } -result {0 1 0 1}
 
+# SLOW START, OSCILLATOR, PUMP AND CLAMP
+test modestart-1 {phase and amplitude of the seeded start} -body {
+    lassign [measure modestart startup_antiphase.raw] codeAnti anti
+    lassign [measure modestart startup_quadrature.raw] codeQuad quad
+    list $codeAnti [near [dict get $anti phase_deg] 180 0.5] [near [dict get $anti amplitude_v] 0.4 0.002] \
+        $codeQuad [near [dict get $quad phase_deg] 90 0.5]
+} -result {0 1 1 0 1}
+
+test esro-1 {standing current per stage} -body {
+    lassign [measure esro esro_standing.raw] code figures
+    list $code [near [dict get $figures stage_ua] 175 0.1]
+} -result {0 1}
+
+test pump-1 {smallest middle step, early or late, and not an end step} -body {
+    lassign [measure pump pump_early_min.raw] codeEarly early
+    lassign [measure pump pump_late_min.raw] codeLate late
+    list $codeEarly [near [dict get $early stage_min_v] 0.25 0.001] \
+        [near [dict get $early step1_v] 0.1 0.001] [near [dict get $early vout_v] 2.45 0.001] \
+        $codeLate [near [dict get $late stage_min_v] 0.25 0.001] [near [dict get $late step7_v] 0.25 0.001]
+} -result {0 1 1 1 0 1 1}
+
+test clamp-1 {leakage at 1.0 V and sink current at 1.8 V} -body {
+    lassign [measure clamp clamp_sweep.raw] code figures
+    list $code [near [dict get $figures leak_na] 10 0.01] [near [dict get $figures sink_1v8_ua] 30.018 0.01]
+} -result {0 1 1}
+
 # BROKEN INPUTS
+foreach script {startup pg noload modestart esro pump clamp} {
+    foreach raw {nothere.raw truncated.raw} {
+        test broken-$script-$raw "$script fails on $raw with no figure" -body {
+            lassign [measure $script $raw] code figures
+            list [expr {$code != 0}] [dict size $figures]
+        } -result {1 0}
+    }
+}
+
 foreach {name raw} {
     missing nothere.raw
     truncated truncated.raw

@@ -39,8 +39,8 @@ T {L = 0.9 um stays in the bin with Vth near 0 V and keeps gds
 low against quadrature. W = 36 um in 2 um fingers: the gate swing
 into the real pump sets the rise time and the 150 mV start, so W
 was raised until 0.9 V came within 3.6 us at slow_cold and 200 mV.
-Settled, a stage draws about 70 uA at tt and 200 mV (about 180 uA
-before it oscillates), which the input power allows.} 1500 -160 0 0 0.20 0.20 {}
+Settled, a stage draws about 74 uA at tt and 200 mV (171 uA before
+it oscillates), which the input power allows.} 1500 -160 0 0 0.20 0.20 {}
 T {QUADRATURE DAMPING} -100 100 0 0 0.40 0.40 {}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 1 {name=l17 lab=d1}

@@ -117,6 +117,42 @@ proc noload_case {path peakTime} {
     write_raw $path {time v(vout)} [list $time $vout]
 }
 
+# OSCILLATOR STANDING CURRENT: 0.7 mA into four stages
+proc esro_case {path} {
+    set time [samples 1e-6 1e-9 {set t}]
+    set vin [samples 1e-6 1e-9 {expr {0.199}}]
+    set current [samples 1e-6 1e-9 {expr {7e-4}}]
+    write_raw $path {time v(vin) i(vsense)} [list $time $vin $current]
+}
+
+# PUMP: node levels with end steps of 0.1 V and the smallest middle step,
+# 0.25 V, at stage 3 or stage 7
+proc pump_case {path steps} {
+    set time [samples 2e-6 1e-9 {set t}]
+    set names {time v(vin)}
+    set level 0.2
+    set columns [list $time [lmap t $time {set level}]]
+    set index 1
+    foreach step $steps {
+        set level [expr {$level + $step}]
+        lappend names [expr {$index < 9 ? "v(xpump.n$index)" : "v(vout)"}]
+        lappend columns [lmap t $time {expr {$level + 0.01 * sin(6.283185307179586 * 30e6 * $t)}}]
+        incr index
+    }
+    write_raw $path $names $columns
+}
+
+# CLAMP: 10 nA/V of leakage and 100 uA/V above 1.5 V
+proc clamp_case {path} {
+    set vout [samples 2.0 0.005 {set t}]
+    set current [lmap v $vout {expr {1e-8 * $v + 1e-4 * max(0.0, $v - 1.5)}}]
+    write_raw $path {v(v-sweep) v(vout) i(iclamp)} [list $vout $vout $current]
+}
+
+esro_case [file join $folder esro_standing.raw]
+pump_case [file join $folder pump_early_min.raw] {0.1 0.3 0.25 0.3 0.3 0.3 0.3 0.3 0.1}
+pump_case [file join $folder pump_late_min.raw] {0.1 0.3 0.3 0.3 0.3 0.3 0.25 0.3 0.1}
+clamp_case [file join $folder clamp_sweep.raw]
 startup_case [file join $folder startup_antiphase.raw] 180
 startup_case [file join $folder startup_quadrature.raw] 90 5e-6 ascii
 startup_case [file join $folder startup_leading.raw] 270

@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix that was made. Figures are from scratch transients of the blocks or of
+the whole converter at the corner named, unless a bench is named.
+
+Oscillator
+----------
+
+Stages sized for 30 uA oscillate weakly into the pump
+   With W = 6 um (30 uA per stage at tt and 200 mV) the gates reached only
+   0.17 V into an estimated pump load. At VGS = 0.2 V the native device gives
+   only about 8 uS per uA, and the tank and pump losses leave a loop gain of
+   1.27. W was raised in steps. The current while oscillating turned out to be
+   lower than the standing current, not higher as the power budget assumed.
+
+The first full-size ring was still too slow with the real pump
+   With W = 16 um and the 30 um pump diodes, the output took 7.7 us to reach
+   0.9 V at tt, because the real pump loads the gates far harder than its
+   estimate while it charges its flying capacitors. A sweep of the whole core
+   (device width, diode width, capacitor size and inductor value) gave
+   W = 36 um, 60 um diodes and L1 = 9 uH, L2 = 18 uH: 2.7 us at tt and 3.5 us
+   at slow_cold and 200 mV, for 59 uW at tt.
+
+The gate swing is about 1.9 times the drain swing, not 1 + K
+   The 1 pF drain pad pulls the frequency down, which caps the gate to drain
+   ratio near 1 + Cg/Cd for K from 2 to 3. K was kept at 2 and the capacitors
+   added on the drains were kept small (0.1 pF star capacitors).
+
+A small kick capacitor cannot give a 10 mV kick
+   The 100 ns input ramp spans about two periods, so only about a tenth of the
+   coupled step reaches the oscillation frequency. A 1 pF kick slowed the
+   start-up. We kept 0.1 pF and rely on the fast growth of the antiphase mode
+   (0.3 to 0.6 us to 90 % amplitude).
+
+Pump and clamp
+--------------
+
+An ideal 1 uA load stopped the ring from starting
+   Before the ring oscillates, the ideal sink pulled vout to -2.7 V through
+   nine forward diodes. The conducting diodes then damped the gates through the
+   pump capacitors and the ring never started. A real load draws nothing
+   without a supply, so the benches use a 1 uA sink that fades out below 0.1 V.
+
+The kit's p-well to deep n-well diode stops the transient
+   With a pw2dn diode on every well the transient aborted with a time step too
+   small at a gate node. Each well junction is now an estimated capacitor from
+   the p-well to vout, sized from the kit's pw2dn parameters, and left out of
+   the LVS netlist.
+
+A shunt on a fixed-ratio divider cannot meet both clamp limits
+   The best ratio of shunt current at ss, 0 C and 1.8 V to that at ff, 70 C
+   and 1.0 V is about 20 to 25, against about 260 needed. The tap now sits two
+   PMOS thresholds below vout, so one threshold shift moves the knee.
+
+The first clamp overshot to 2.4 V
+   A W = 10 um, L = 0.5 um shunt had a large gate that nA currents charged
+   slowly. A W = 4 um, L = 0.15 um shunt has a small gate, and its overlap
+   capacitance lifts the tap when vout rises fast.
+
+The clamp conducts on the output ripple (not fixed)
+   The clamp's tap sits about 0.16 V above its DC level in the start-up
+   transient, held there by the pump ripple on vout, so the clamp sinks 2 uA at
+   1.17 V at tt where the DC sweep gives 55 nA. A 200 us transient at tt showed
+   the tap unchanged from 20 us on, with the input power between 58.8 and
+   59.4 uW. A capacitor from the tap to vss removed the effect but let vout
+   overshoot to 2.6 V at ss, 0 C and 250 mV, because the tap then lags a fast
+   rise. A tap that is filtered and still follows a fast rise is left to the
+   corner work.
+
+Reference and power-good
+------------------------
+
+The divider lagged a fast vout
+   The poly units carry about 65 fF to substrate each, so the taps read about
+   4 % low for 20 us after a fast start. Shorter units and one speed-up
+   capacitor across the upper leg fixed the lag.
+
+The speed-up capacitor then overcompensated the divider
+   With no matching capacitor on the lower leg, a fast step lifted the taps
+   for microseconds, and in about two thirds of the mismatch samples at tt
+   ready released pg at 0.72 V. The capacitor was cut to 10 x 10 um, which
+   leaves the taps within a few mV on the 0.01 V/us ramp.
+
+The tap switches were nearly off at 0.7 V
+   LVT switches passing 0.3 V with 0.7 V of gate drive let the comparator
+   input float up to the tail voltage. They are now native devices.
+
+The comparator took 5 us to decide, then had too much offset
+   A mirror load with a large second-stage gate was slow, and the
+   current-comparing stage that replaced it cascaded four small mirrors,
+   which gave 7.8 mV sigma of input offset (about 24 mV at vout). One
+   mirror of larger area now gives 3.2 mV sigma, in a DC Monte Carlo of the
+   comparator alone at tt. More area slowed the mirror pole too much on the
+   slow ramp.
+
+vout stalled at fast_hot on the slow ramp
+   Crowbar current in the first logic inverter (about 1 uA) held the ramp at
+   the threshold through the 100 kohm source. That inverter is now
+   current-starved.
+
+Bias and reference settled too slowly at slow_cold
+   Large long-L mirror gates took about 200 us to settle, and 0.5 pF on vref at
+   a few nA took tens of us. The mirrors were made small and short, and a
+   follower gated by the settle detector now charges vref.
+
+The pad pull-up was first too slow, then too weak
+   A 1.2 Mohm resistor charged the 6 pF pin as an RC, so pg reached only 0.66
+   to 0.76 V at slow_cold by the end of the start-up. A long-L PMOS (L = 6 um)
+   fixed that but made the rise on the pg bench about 80 mV late. At L = 3 um
+   it sources 0.3 to 1.0 uA at vout = 0.88 V over the corners, where the
+   charge delay and the supply drop on the bench's 100 kohm source balance.
+
+The comparator is too slow at slow_cold (not fixed)
+   Its tail current comes from the native zero-VGS reference, which falls
+   about 20 times from fast_hot to slow_cold. On the 0.01 V/us ramp at
+   slow_cold pg rises at 0.966 V and does not fall before 0.70 V. The fix,
+   a bias that does not follow the native device's current, is left to the
+   corner work and listed in signoff/pending.
+
+Measurement
+-----------
+
+Ripple on vout was counted as power-good chatter
+   pg rises slowly against vout, whose pump ripple made pg - vout/2 cross zero
+   several times, so one edge was counted as four. An edge now counts only when
+   pg passes 70 % of vout after it was last below 30 %.
