@@ -126,3 +126,18 @@ Ripple on vout was counted as power-good chatter
    pg rises slowly against vout, whose pump ripple made pg - vout/2 cross zero
    several times, so one edge was counted as four. An edge now counts only when
    pg passes 70 % of vout after it was last below 30 %.
+
+A level that is never crossed voided the whole run
+   A post script that exits non-zero voids every figure of its run, so a
+   start-up at 150 mV whose output never reached 0.9 V would have lost its
+   vout_v too. A figure whose event never happens (no crossing, no
+   oscillation) is now left out with a note, and the rows that need it fail
+   as unmeasured. A missing or garbled raw file or signal still fails the
+   run.
+
+pg was counted high before vout existed
+   At t = 0 vout is a few 1e-22 V, sometimes negative, so 0 V of pg passed
+   "above 70 % of vout" and counted as an edge at slow_cold. At 100 mV input,
+   noise on a 12 mV vout gave a pg rise at 0 V. pg is now taken as low while
+   vout is below 0.1 V, where no logic level exists, and an edge needs a
+   positive supply.

@@ -17,6 +17,12 @@ proc wave::check {time values} {
     }
 }
 
+proc wave::same_length {first second} {
+    if {[llength $first] != [llength $second]} {
+        wave::fail "signals differ in length"
+    }
+}
+
 # Times where values cross level, linearly interpolated. direction is rise,
 # fall or either; a rising crossing starts strictly below the level.
 proc wave::crossings {time values level direction {after -inf}} {
@@ -49,9 +55,7 @@ proc wave::first_crossing {time values level direction {after -inf}} {
 }
 
 proc wave::difference {first second} {
-    if {[llength $first] != [llength $second]} {
-        wave::fail "signals differ in length"
-    }
+    wave::same_length $first $second
     lmap a $first b $second {expr {$a - $b}}
 }
 
@@ -60,9 +64,7 @@ proc wave::scaled {values factor} {
 }
 
 proc wave::product {first second} {
-    if {[llength $first] != [llength $second]} {
-        wave::fail "signals differ in length"
-    }
+    wave::same_length $first $second
     lmap a $first b $second {expr {$a * $b}}
 }
 
@@ -72,6 +74,7 @@ proc wave::product {first second} {
 # low at the start, so one that tracks its supply from power-up counts.
 proc wave::edges {time values supply {low 0.3} {high 0.7}} {
     wave::check $time $values
+    wave::same_length $values $supply
     set count 0
     set armed 1
     foreach value $values level $supply {
@@ -88,9 +91,7 @@ proc wave::edges {time values supply {low 0.3} {high 0.7}} {
 # A logic output as seen by its receiver: held at 0 while its supply is
 # below floor, where no logic level is defined.
 proc wave::logic {values supply {floor 0.1}} {
-    if {[llength $values] != [llength $supply]} {
-        wave::fail "signals differ in length"
-    }
+    wave::same_length $values $supply
     lmap value $values level $supply {expr {$level < $floor ? 0.0 : $value}}
 }
 
