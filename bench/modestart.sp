@@ -14,8 +14,9 @@ vgen gen 0 pwl(0 {vlow} 4u {vlow} 8u {vdd})
 rgen gen vin 5
 
 * DIE AND INDUCTORS
+.param tank_series = 0
 xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
-xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank series={tank_series}
 .ic v(g1)={vlow + kick} v(g2)={vlow + kick * (1 - quadrature)}
 + v(g3)={vlow + kick * (1 - 2 * quadrature)} v(g4)={vlow + kick * (1 - quadrature)}
 

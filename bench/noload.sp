@@ -8,8 +8,9 @@ vgen gen 0 pwl(0 0 100n {vdd})
 rgen gen vin 5
 
 * DIE AND INDUCTORS
+.param tank_series = 0
 xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
-xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank series={tank_series}
 
 * LOADS
 cout vout 0 5p

@@ -1,9 +1,14 @@
-.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg
+.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg series=0
 * Each inductor is an ideal L with a series and a parallel resistor that each
 * give Q = 16 at f, so Q peaks at 8 at the typical oscillation frequency and is
 * lower at every other one.
+* With series=1 the loss is all in the series resistor (Q = 8 at f), so Q rises
+* with frequency as a real part's does below its self-resonance. This bounds the
+* mode rows from the other side: quadrature near 33 MHz then sees Q = 13.
 .param w={6.2831853*f}
-.param rs1={w*l1/16} rp1={16*w*l1} rs2={w*l2/16} rp2={16*w*l2}
+.param qs={series ? 8 : 16}
+.param rs1={w*l1/qs} rs2={w*l2/qs}
+.param rp1={series ? 1e12 : 16*w*l1} rp2={series ? 1e12 : 16*w*l2}
 
 * DRAIN INDUCTORS L1
 la1 vin xa1 {l1}

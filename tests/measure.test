@@ -125,8 +125,18 @@ test clamp-1 {leakage at 1.0 V and sink current at 1.8 V} -body {
     list $code [near [dict get $figures leak_na] 10 0.01] [near [dict get $figures sink_1v8_ua] 30.018 0.01]
 } -result {0 1 1}
 
+test clampramp-1 {onset on the rippled ramp, and the current below it} -body {
+    lassign [measure clampramp clampramp_knee.raw] code figures
+    list $code [near [dict get $figures onset_v] 1.491 0.002] [near [dict get $figures ripple_na] 10 0.01]
+} -result {0 1 1}
+
+test clampramp-2 {a clamp that never sinks 1 uA leaves its onset out} -body {
+    lassign [measure clampramp clampramp_none.raw] code figures
+    list $code [dict exists $figures onset_v] [near [dict get $figures ripple_na] 10 0.01]
+} -result {0 0 1}
+
 # BROKEN INPUTS
-foreach script {startup pg noload modestart esro pump clamp} {
+foreach script {startup pg noload modestart esro pump clamp clampramp} {
     foreach raw {nothere.raw truncated.raw} {
         test broken-$script-$raw "$script fails on $raw with no figure" -body {
             lassign [measure $script $raw] code figures

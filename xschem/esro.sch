@@ -42,17 +42,19 @@ was raised until 0.9 V came within 3.6 us at slow_cold and 200 mV.
 Settled, a stage draws about 74 uA at tt and 200 mV (171 uA before
 it oscillates), which the input power allows.} 1500 -160 0 0 0.20 0.20 {}
 T {QUADRATURE DAMPING} -100 100 0 0 0.40 0.40 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 0 280 0 1 {name=l18 lab=d3}
 C {lab_pin.sym} -20 250 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=R2 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=R2 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 0 1 {name=l20 lab=d2}
 C {lab_pin.sym} 300 280 0 1 {name=l21 lab=d4}
 C {lab_pin.sym} 280 250 0 0 {name=l22 lab=vss}
-T {10 kohm. Drains two stages apart are in phase in the wanted
-mode and carry no current. In quadrature they are in antiphase,
-and each drain sees 5 kohm, well below its tank resistance.} 450 200 0 0 0.20 0.20 {}
+T {About 2 kohm (5.7 squares of 1.41 um poly). Drains two stages
+apart are in phase in the wanted mode and carry no current. In
+quadrature they are in antiphase, and each drain sees 1 kohm, far
+below its tank resistance. 10 kohm let quadrature win at ff, 70 C
+and 250 mV.} 450 200 0 0 0.20 0.20 {}
 T {IN-PHASE DAMPING} -100 400 0 0 0.40 0.40 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 520 0 1 {name=l23 lab=d1}

@@ -149,10 +149,21 @@ proc clamp_case {path} {
     write_raw $path {v(v-sweep) v(vout) i(iclamp)} [list $vout $vout $current]
 }
 
+# CLAMP ON A RAMP: 0.1 V/us from 1.0 V with ripple, sinking 10 nA plus 100 uA/V above the knee
+proc clampramp_case {path knee} {
+    set time [samples 6e-6 1e-9 {set t}]
+    set ramp [lmap t $time {expr {1.0 + 1e5 * $t}}]
+    set vout [lmap t $time v $ramp {expr {$v + 0.02 * sin(6.283185307179586 * 40e6 * $t)}}]
+    set current [lmap v $vout {expr {1e-8 + 1e-4 * max(0.0, $v - $knee)}}]
+    write_raw $path {time v(ramp) v(vout) iclamp} [list $time $ramp $vout $current]
+}
+
 esro_case [file join $folder esro_standing.raw]
 pump_case [file join $folder pump_early_min.raw] {0.1 0.3 0.25 0.3 0.3 0.3 0.3 0.3 0.1}
 pump_case [file join $folder pump_late_min.raw] {0.1 0.3 0.3 0.3 0.3 0.3 0.25 0.3 0.1}
 clamp_case [file join $folder clamp_sweep.raw]
+clampramp_case [file join $folder clampramp_knee.raw] 1.5
+clampramp_case [file join $folder clampramp_none.raw] 2.5
 startup_case [file join $folder startup_antiphase.raw] 180
 startup_case [file join $folder startup_quadrature.raw] 90 5e-6 ascii
 startup_case [file join $folder startup_leading.raw] 270
