@@ -17,11 +17,12 @@ set band_gap 1.5          ;# between a device row and the star band
 set outer_gap 2.0         ;# between a device row and its outer band
 set part_gap 1.2          ;# between parts in a band
 set trunk_offset 2.0      ;# block edge to the first trunk
-set trunk_pitch 1.0
+set trunk_pitch 2.0        ;# wide enough that a drain and gate trunk barely couple
 set trunk_width 0.4
 set edge_margin 2.0       ;# top part to the pad edge
 
 set work_dir build/layout/esro_cells
+set saved_cells {}
 file mkdir $work_dir
 
 # HELPERS
@@ -115,14 +116,17 @@ proc bounds {rects} {
 }
 
 # Generates one device, keeps its cell definition and removes the instance.
+# The cell is saved under build/ so that its geometry can be read back.
 proc generate {device args} {
-    global work_dir
+    global work_dir saved_cells
     box values 0 0 0 0
     magic::gencell sky130::$device scratch {*}$args
     set cell [lindex [instance list celldef scratch] 0]
     select cell scratch
     delete
-    if {![file exists [file join $work_dir $cell.mag]]} {
+    # Two devices of equal sizes share one cell, which is saved once.
+    if {$cell ni $saved_cells} {
+        lappend saved_cells $cell
         cellname filepath $cell $work_dir
         load $cell
         save
@@ -172,8 +176,7 @@ set kick_cap [generate sky130_fd_pr__cap_mim_m3_1 w $kick_cap_width l $kick_cap_
 set columns [lsort -real -index 0 [cell_rects $device mvndiffc]]
 lassign [bounds $columns] - diff_y1 - diff_y2
 set diff_y [expr {($diff_y1 + $diff_y2) / 2.0}]
-lassign [bounds [cell_rects $device polycont]] gate_x1 gate_y1 gate_x2 gate_y2
-set gate_x1 [expr {$gate_x1 - 0.06}]
+lassign [bounds [cell_rects $device polycont]] - gate_y1 gate_x2 gate_y2
 set gate_x2 [expr {$gate_x2 + 0.06}]
 set gate_y [expr {($gate_y1 + $gate_y2) / 2.0}]
 set guard {}
@@ -189,11 +192,10 @@ proc res_end {cell} {
     set ends [cell_rects $cell viali]
     lassign [bounds $ends] - - - y2
     lassign [lindex $ends 0] - a - b
-    return [list [expr {$y2 - ($b - $a) / 2.0}] [expr {($b - $a) / 2.0}]]
+    return [expr {$y2 - ($b - $a) / 2.0}]
 }
-lassign [res_end $quad_res] quad_end quad_end_half
-lassign [res_end $star_res] star_end star_end_half
-lassign [cell_bbox $quad_res] - - quad_half_width quad_half_length
+set quad_end [res_end $quad_res]
+set star_end [res_end $star_res]
 lassign [cell_bbox $star_res] - - star_res_half_width star_res_half_length
 
 # MIM cell: metal3 plate extent and the top plate contact
@@ -245,9 +247,8 @@ set trunk_vss [expr {$trunk_g_top - $trunk_pitch}]
 
 # DEVICES AND THEIR WIRING
 # Quadrants: M1 top left, M2 bottom left, M3 top right, M4 bottom right.
-set quadrants {1 1 1 1 -1 2 -1 1 3 -1 -1 4}
 set half_trunk [expr {$trunk_width / 2.0}]
-foreach {sx sy index} $quadrants {
+foreach {sx sy} {1 1 1 -1 -1 1 -1 -1} {
     place $device $device_x $device_y
     set top [expr {$sy > 0}]
     set drain_trunk [expr {$top ? $trunk_d_top : $trunk_d_bottom}]
@@ -271,9 +272,11 @@ foreach {sx sy index} $quadrants {
     }
     set inner_drain [expr {[lindex $drains end] + 0.2}]
 
-    # drain bar and stub to its trunk
+    # drain bar and stub to its trunk, reaching the resistor and cap branches
     set quad_x [expr {-$quad_end}]
-    set bar_end [expr {max($inner_drain, $quad_x + 0.2)}]
+    set cap_x [expr {$top ? $outer_cap_x : $inner_cap_x}]
+    set branch_x [expr {$cap_x + $star_top_x}]
+    set bar_end [expr {max($inner_drain, $quad_x + 0.2, $branch_x + 0.25)}]
     qbox m2 $drain_trunk [expr {$drain_y - 0.45}] $bar_end [expr {$drain_y + 0.45}]
     qvia $drain_trunk $drain_y m2 m3
 
@@ -288,16 +291,13 @@ foreach {sx sy index} $quadrants {
     }
 
     # star cap under or over the device, drain to its top plate
-    set cap_x [expr {$top ? $outer_cap_x : $inner_cap_x}]
     place $star_cap $cap_x 0
-    set branch_x [expr {$cap_x + $star_top_x}]
     qvia $branch_x $drain_y m2 m4
     qbox m4 [expr {$branch_x - 0.5}] 0 [expr {$branch_x + 0.5}] [expr {$drain_y + 0.25}]
 
     # quadrature resistor end, to the drain bar
-    set quad_y [expr {$outer_y}]
-    qvia $quad_x $quad_y m1 m2
-    qbox m2 [expr {$quad_x - 0.2}] $drain_y [expr {$quad_x + 0.2}] $quad_y
+    qvia $quad_x $outer_y m1 m2
+    qbox m2 [expr {$quad_x - 0.2}] $drain_y [expr {$quad_x + 0.2}] $outer_y
 
     # vss straps from the guard ring to the band centre and across the
     # column gap, so that no part of vss joins only through the substrate
@@ -339,10 +339,13 @@ set guard_row [expr {$device_y + ($guard_y1 + $guard_y2) / 2.0}]
 paint_box m1 [expr {$star_end - 0.2}] 0 [expr {$star_end + 0.2}] $guard_row
 paint_box m1 [expr {$star_end - 0.2}] [expr {$guard_row - 0.2}] $guard_right [expr {$guard_row + 0.2}]
 
-# vss to its trunk
-paint_box m1 $trunk_vss -0.25 [expr {$device_x + $guard_x1 + 0.5}] 0.25
-qvia $trunk_vss 0 m1 m3
-paint_box m3 [expr {$trunk_vss - $half_trunk}] -0.25 [expr {$trunk_vss + $half_trunk}] $pad_y
+# vss to a trunk on each side, so that both sides load alike
+foreach sx {1 -1} {
+    qbox m1 $trunk_vss -0.25 [expr {$device_x + $guard_x1 + 0.5}] 0.25
+    qvia $trunk_vss 0 m1 m3
+    qbox m3 [expr {$trunk_vss - $half_trunk}] -0.25 [expr {$trunk_vss + $half_trunk}] $pad_y
+}
+set sx 1
 
 # vin across the kick caps' bottom plates and up to the pad edge
 set vin_y [expr {$outer_y + $kick_cap_half_y}]
@@ -361,6 +364,14 @@ foreach {side drain_top gate_top drain_bottom gate_bottom} {1 d1 g1 d2 g2 -1 d3 
 }
 pin vss m3 [expr {$trunk_vss - $half_trunk}] $pin_low [expr {$trunk_vss + $half_trunk}] $pad_y
 pin vin m3 -0.5 $pin_low 0.5 $pad_y
+
+# Route lengths from the device edge to the pad edge, for the log
+foreach {row sign drain_trunk gate_trunk} [list top 1 $trunk_d_top $trunk_g_top \
+        bottom -1 $trunk_d_bottom $trunk_g_bottom] {
+    puts [format "esro %s row: drain route %.2f um, gate route %.2f um" $row \
+        [expr {$block_x - $drain_trunk + $pad_y - $sign * $drain_y}] \
+        [expr {$block_x - $gate_trunk + $pad_y - $sign * $gate_y}]]
+}
 
 # OUTPUT
 select top cell
