@@ -141,3 +141,26 @@ pg was counted high before vout existed
    noise on a 12 mV vout gave a pg rise at 0 V. pg is now taken as low while
    vout is below 0.1 V, where no logic level exists, and an edge needs a
    positive supply.
+
+Ring layout
+-----------
+
+Figures here are from ``signoff run`` and ``signoff extract`` on a scratch
+analog configuration holding esro alone, at tt, slow_cold and fast_hot.
+
+Half of vss joined the pin only through the substrate
+   The guard rings of M3 and M4 reached the vss trunk only through R3 and the
+   substrate, and LVS refused the net. A metal1 strap now joins the guard rings
+   of M1 and M3, and another those of M2 and M4, across the column gap.
+
+The bottom devices' drain and gate trunks coupled more than the top ones
+   With 1 um between trunks, d2 and g2 ran side by side to the pad edge and
+   coupled 5.4 fF, while d1 and g1, whose trunks lie 3.5 um apart, coupled
+   4.0 fF. At 2 um the pairs couple 4.4 and 3.9 fF, and every drain pin
+   extracts at 19.2 fF.
+
+Saving a generated cell under a path renamed it
+   Magic's ``save PATH`` renames the cell, so the next placement of that device
+   could not find it. The script sets the cell's file path and saves it under
+   its own name, once per cell, because two devices of equal size share one
+   cell.
