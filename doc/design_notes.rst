@@ -149,7 +149,7 @@ Figures here are from ``signoff run`` and ``signoff extract`` on a scratch
 analog configuration holding esro alone, at tt, slow_cold and fast_hot.
 
 Half of vss joined the pin only through the substrate
-   The guard rings of M3 and M4 reached the vss trunk only through R3 and the
+   The guard rings of M3 and M4 reached the vss trunk only through the
    substrate, and LVS refused the net. A metal1 strap now joins the guard rings
    of M1 and M3, and another those of M2 and M4, across the column gap.
 
