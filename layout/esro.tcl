@@ -1,4 +1,5 @@
 # SIZES
+# These must equal the sizes in xschem/esro.sch, which LVS compares.
 set device_width 36       ;# total W of each ring device (um)
 set device_length 0.9
 set device_fingers 18
@@ -17,7 +18,7 @@ set band_gap 1.5          ;# between a device row and the star band
 set outer_gap 2.0         ;# between a device row and its outer band
 set part_gap 1.2          ;# between parts in a band
 set trunk_offset 2.0      ;# block edge to the first trunk
-set trunk_pitch 2.0        ;# wide enough that a drain and gate trunk barely couple
+set trunk_pitch 2.0       ;# wide enough that a drain and gate trunk barely couple
 set trunk_width 0.4
 set edge_margin 2.0       ;# top part to the pad edge
 
