@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
+Each entry is a failure met while building the converter, with its cause and
 the fix that was made. Figures are from scratch transients of the blocks or of
 the whole converter at the corner named, unless a bench is named.
 
@@ -34,6 +34,24 @@ A small kick capacitor cannot give a 10 mV kick
    start-up. We kept 0.1 pF and rely on the fast growth of the antiphase mode
    (0.3 to 0.6 us to 90 % amplitude).
 
+Quadrature won at ff, 70 C and 250 mV
+   With 10 kohm between d1 and d3 and between d2 and d4 the ring ran at 265
+   degrees and 33 MHz and drew 224 uW (start-up at fast_hot and 250 mV).
+   Those resistors carry no current in the wanted mode, so they were cut to
+   about 2 kohm (W = 1.41 um, L = 8 um). Scratch start-up runs then gave 180 to
+   189 degrees at fast_hot with 200 and 250 mV, also with the series-loss
+   tank, and at ff, 70 C with high R and C. The start-up at slow_cold and
+   200 mV became about 0.1 us slower, because the resistors also damp the
+   unbalanced build-up before the ring locks into antiphase.
+
+Input power stays above 54 uW at tt
+   Narrower ring devices lower the input power but slow the start-up at
+   slow_cold, where rise_4us binds. In scratch start-up runs with the
+   relaxed clamp, W = 36 um gave 56.3 uW at tt and 3.51 us at slow_cold, W =
+   34 um gave 54.9 uW and 3.89 us, and W = 32 um gave 54.0 uW and 4.06 us.
+   We kept 36 um: 54 uW at tt would leave rise_4us without margin at
+   slow_cold on the schematic, before extraction adds its load.
+
 Pump and clamp
 --------------
 
@@ -59,15 +77,33 @@ The first clamp overshot to 2.4 V
    slowly. A W = 4 um, L = 0.15 um shunt has a small gate, and its overlap
    capacitance lifts the tap when vout rises fast.
 
-The clamp conducts on the output ripple (not fixed)
-   The clamp's tap sits about 0.16 V above its DC level in the start-up
-   transient, held there by the pump ripple on vout, so the clamp sinks 2 uA at
-   1.17 V at tt where the DC sweep gives 55 nA. A 200 us transient at tt showed
-   the tap unchanged from 20 us on, with the input power between 58.8 and
-   59.4 uW. A capacitor from the tap to vss removed the effect but let vout
-   overshoot to 2.6 V at ss, 0 C and 250 mV, because the tap then lags a fast
-   rise. A tap that is filtered and still follows a fast rise is left to the
-   corner work.
+The clamp conducted on the output ripple
+   In the first cut the clamp's tap sat about 0.16 V above its DC level in
+   the start-up transient at tt, so the clamp sank 2 uA at 1.17 V where the
+   DC sweep gives 55 nA. Replaying the output waveform into the clamp alone
+   showed the cause: the fast rise of vout lifted the tap through the shunt's
+   gate-drain overlap, and the only path back down was the off current of the
+   leaker, a few pA, so the tap kept the lift for hundreds of us. A capacitor
+   from the tap to vss removed the lift but let vout overshoot to 2.5 V at
+   ss, 0 C and 250 mV, because the long-L pfet diodes could not charge it.
+   Wider pfet diodes with tap and mid capacitors turned the divider into a
+   small charge pump driven by the ripple (the tap rose to 0.59 V with vout
+   at 0.92 V at tt).
+
+   The clamp is now one short pfet diode over five native devices at zero
+   VGS. Their current is a few nA at tt and tens of nA at ff, 70 C, which
+   pulls the tap back to its DC level within a few hundred ns, and it grows
+   at the fast corner as the thresholds fall, so the 1 uA knee sits at 1.40
+   to 1.43 V at all three corners on a rippled ramp (clampramp bench). A pfet
+   of L = 3 um still lifted the tap at ss, 0 C through its gate-source
+   capacitance, so L = 1.7 um was kept.
+
+The clamp set the output and much of the input power at tt
+   With the tap relaxed, the settled output at tt and 200 mV is about
+   1.47 V instead of 1.17 V, and the input power fell from 59.1 to 56.3 uW
+   (scratch start-up runs). The clamp still sinks about 1.5 uA at tt there,
+   because the pump is sized for slow_cold and runs near 2.1 V unclamped at
+   tt.
 
 Reference and power-good
 ------------------------

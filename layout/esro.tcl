@@ -3,8 +3,8 @@
 set device_width 36       ;# total W of each ring device (um)
 set device_length 0.9
 set device_fingers 18
-set quad_res_width 0.69   ;# R1 (d1 to d3) and R2 (d2 to d4)
-set quad_res_length 20
+set quad_res_width 1.41   ;# R1 (d1 to d3) and R2 (d2 to d4)
+set quad_res_length 8
 set star_res_width 0.69   ;# R3, star to vss
 set star_res_length 8
 set star_cap_width 7      ;# C1 to C4, drain to star
