@@ -1,4 +1,5 @@
 CELLS := esro pump clamp reference pgcomp
+LAYOUT_CELLS := esro pump clamp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -6,8 +7,12 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+PICTURES := $(LAYOUT_CELLS:%=doc/layout_%.png)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist sim test test-measure clean
+.PHONY: all netlist layout pictures sim test test-measure clean
 
 all: netlist
 
@@ -31,6 +36,23 @@ build/lvs/%.spice: xschem/%.sch | $(HOME)/.xschem
 $(HOME)/.xschem:
 	mkdir -p $@
 
+# LAYOUT
+# Each script writes build/layout/CELL.gds in the session that generated its
+# devices. Magic can exit 0 after a failed script, so the GDS is judged.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$@ not written, see build/layout/$*.log" >&2; exit 1; }
+
+# Pictures for the documents, generated from the GDS and committed.
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds tools/generate_layout_picture.py
+	$(PYTHON_EXE) tools/generate_layout_picture.py $< $@ 800 400
+
 # SIMULATION
 sim: netlist
 	signoff sim signoff/copstart.toml startup --corner tt
@@ -39,7 +61,7 @@ sim: netlist
 test-measure:
 	tclsh tests/all.tcl
 
-test: netlist test-measure
+test: netlist layout test-measure
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \

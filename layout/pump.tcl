@@ -1,0 +1,192 @@
+# SIZES
+set diode_w 10.0          ;# finger width, um
+set diode_l 0.35
+set diode_nf 6
+set cap_side 30.0
+set pitch 33.0            ;# diode and capacitor pitch, um
+set diode_y 30.0          ;# diode row centre; capacitor row centre at 0
+set bus_width 2.0
+set bus_space 1.0
+
+# HELPERS
+proc um {x} {return [expr {round($x * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# A via rectangle with its two metals grown around it.
+proc via {cut below above grow x1 y1 x2 y2} {
+    foreach layer [list $below $above] {
+        rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+proc via1 {args} {via via1 metal1 metal2 0.05 {*}$args}
+proc via2 {args} {via via2 metal2 metal3 0.05 {*}$args}
+proc via3 {args} {via via3 metal3 metal4 0.06 {*}$args}
+
+# Tap rail: diffusion, contact strip, local interconnect and metal1.
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.135}] [expr {$y1 + 0.135}] [expr {$x2 - 0.135}] [expr {$y2 - 0.135}]
+    rect $cont [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
+}
+
+proc tap_metal {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect viali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# Places a kit device with its own origin at (x, y) in um.
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+    select cell $name
+    set bbox [box values]
+    move to [expr {[um $x] + [lindex $bbox 0] + [lindex $fixed 0]}] \
+        [expr {[um $y] + [lindex $bbox 1] + [lindex $fixed 1]}]
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+    port make $index
+}
+
+units internal
+load pump -silent
+drc off
+
+# DIODES
+# Columns alternate source and drain at a 0.64 um pitch; the three inner
+# ones are the drain (anode), as in the schematic's junction areas.
+set anode_columns {-1.28 0 1.28}
+set cathode_columns {-1.92 -0.64 0.64 1.92}
+set half_pwell_x 2.755
+set half_pwell_y 5.895
+
+for {set j 1} {$j <= 9} {incr j} {
+    set x [expr {($j - 1) * $pitch}]
+    set y $diode_y
+    place diode$j sky130_fd_pr__nfet_01v8_lvt $x $y \
+        w $diode_w l $diode_l nf $diode_nf guard 1 botc 0
+
+    # gates to body through the guard ring, and to metal1
+    rect locali [expr {$x - 1.775}] [expr {$y + 5.035}] [expr {$x + 1.775}] [expr {$y + 5.715}]
+    rect metal1 [expr {$x - 1.755}] [expr {$y + 5.005}] [expr {$x + 1.755}] [expr {$y + 5.5}]
+    via1 [expr {$x - 1.5}] [expr {$y + 5.12}] [expr {$x + 1.5}] [expr {$y + 5.38}]
+
+    # anode and cathode plates
+    foreach column $anode_columns {
+        via1 [expr {$x + $column - 0.13}] [expr {$y + 1.0}] [expr {$x + $column + 0.13}] [expr {$y + 4.5}]
+    }
+    foreach column $cathode_columns {
+        via1 [expr {$x + $column - 0.13}] [expr {$y - 4.8}] [expr {$x + $column + 0.13}] [expr {$y - 1.0}]
+    }
+    rect metal2 [expr {$x - 2.3}] [expr {$y + 0.7}] [expr {$x + 2.3}] [expr {$y + 5.6}]
+    rect metal2 [expr {$x - 2.3}] [expr {$y - 5.1}] [expr {$x + 2.3}] [expr {$y - 0.7}]
+}
+
+# WELLS
+# One deep n-well on vout. Each diode's p-well is a hole in the n-well.
+set left [expr {-$half_pwell_x - 5.75}]
+set right [expr {8 * $pitch + $half_pwell_x + 5.75}]
+set bottom [expr {$diode_y - 8.5}]
+set top [expr {$diode_y + 8.5}]
+rect dnwell $left $bottom $right $top
+rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+for {set j 1} {$j <= 9} {incr j} {
+    set x [expr {($j - 1) * $pitch}]
+    unpaint nwell [expr {$x - $half_pwell_x}] [expr {$diode_y - $half_pwell_y}] \
+        [expr {$x + $half_pwell_x}] [expr {$diode_y + $half_pwell_y}]
+}
+
+# n-tap frame inside the n-well
+set frame_in 1.1
+set frame_out 1.7
+tap nsubdiff nsubdiffcont [expr {$left + $frame_in}] [expr {$top - $frame_out}] [expr {$right - $frame_in}] [expr {$top - $frame_in}]
+tap nsubdiff nsubdiffcont [expr {$left + $frame_in}] [expr {$bottom + $frame_in}] [expr {$right - $frame_in}] [expr {$bottom + $frame_out}]
+tap nsubdiff nsubdiffcont [expr {$left + $frame_in}] [expr {$bottom + $frame_in}] [expr {$left + $frame_out}] [expr {$top - $frame_in}]
+tap nsubdiff nsubdiffcont [expr {$right - $frame_out}] [expr {$bottom + $frame_in}] [expr {$right - $frame_in}] [expr {$top - $frame_in}]
+
+# substrate ring on vss
+set ring_in 0.9
+set ring_out 1.5
+set ring_left [expr {$left - $ring_out}]
+set ring_right [expr {$right + $ring_out}]
+set ring_bottom [expr {$bottom - $ring_out}]
+set ring_top [expr {$top + $ring_out}]
+tap psubdiff psubdiffcont $ring_left [expr {$top + $ring_in}] $ring_right $ring_top
+tap psubdiff psubdiffcont $ring_left $ring_bottom $ring_right [expr {$bottom - $ring_in}]
+tap psubdiff psubdiffcont $ring_left $ring_bottom [expr {$left - $ring_in}] $ring_top
+tap psubdiff psubdiffcont [expr {$right + $ring_in}] $ring_bottom $ring_right $ring_top
+
+# CAPACITORS
+for {set k 1} {$k <= 8} {incr k} {
+    place cap$k sky130_fd_pr__cap_mim_m3_1 [expr {($k - 0.5) * $pitch}] 0 \
+        w $cap_side l $cap_side
+}
+
+# PUMP NODES
+# Node k joins the cathode of diode k, the anode of diode k + 1 and the top
+# plate of capacitor k, which lies below the gap between the two diodes.
+for {set k 1} {$k <= 8} {incr k} {
+    set x [expr {($k - 1) * $pitch}]
+    set middle [expr {$x + $pitch / 2.0}]
+    set y $diode_y
+    rect metal2 [expr {$x + 2.0}] [expr {$y - 5.1}] [expr {$middle + 1.5}] [expr {$y - 0.7}]
+    rect metal2 [expr {$middle - 1.5}] [expr {$y + 0.7}] [expr {$x + $pitch - 2.0}] [expr {$y + 5.6}]
+    rect metal2 [expr {$middle - 1.5}] [expr {$y - 5.1}] [expr {$middle + 1.5}] [expr {$y + 5.6}]
+    via2 [expr {$middle - 1.2}] [expr {$y + 1.5}] [expr {$middle + 1.2}] [expr {$y + 4.5}]
+    rect metal3 [expr {$middle - 1.5}] [expr {$y - 4.5}] [expr {$middle + 1.5}] [expr {$y + 4.7}]
+    via3 [expr {$middle - 1.2}] [expr {$y - 4.2}] [expr {$middle + 1.2}] [expr {$y - 1.5}]
+    rect metal4 [expr {$middle - 1.5}] 10.0 [expr {$middle + 1.5}] [expr {$y - 1.5}]
+    pin n$k metal2 [expr {$middle - 1.0}] [expr {$y - 0.5}] [expr {$middle + 1.0}] [expr {$y + 0.5}] [expr {$k + 7}]
+}
+
+# GATE BUSES
+# Capacitor k has its bottom plate on gate ((k - 1) mod 4) + 1.
+set bus_left [expr {-$pitch / 2.0}]
+set bus_right [expr {8 * $pitch}]
+set cap_bottom -15.2
+for {set g 1} {$g <= 4} {incr g} {
+    set bus_top($g) [expr {$cap_bottom - 1.5 - ($g - 1) * ($bus_width + $bus_space)}]
+    set bus_bottom($g) [expr {$bus_top($g) - $bus_width}]
+    rect metal2 $bus_left $bus_bottom($g) $bus_right $bus_top($g)
+}
+for {set k 1} {$k <= 8} {incr k} {
+    set middle [expr {($k - 0.5) * $pitch}]
+    set g [expr {($k - 1) % 4 + 1}]
+    rect metal3 [expr {$middle - 2.0}] $bus_bottom($g) [expr {$middle + 2.0}] [expr {$cap_bottom + 1.0}]
+    via2 [expr {$middle - 1.7}] [expr {$bus_bottom($g) + 0.3}] [expr {$middle + 1.7}] [expr {$bus_top($g) - 0.3}]
+}
+
+# PORTS
+set y $diode_y
+rect metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] -2.0 [expr {$y + 5.6}]
+pin vin metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] [expr {-$pitch / 2.0 + 2.0}] [expr {$y + 5.6}] 1
+for {set g 1} {$g <= 4} {incr g} {
+    pin g$g metal2 $bus_left $bus_bottom($g) [expr {$bus_left + 2.0}] $bus_top($g) [expr {$g + 1}]
+}
+set x [expr {8 * $pitch}]
+set vout_right [expr {$x + $pitch / 2.0}]
+rect metal2 [expr {$x + 2.0}] [expr {$y - 5.1}] $vout_right [expr {$y - 0.7}]
+tap_metal [expr {$right - $frame_out}] [expr {$y - 7.0}] [expr {$right - $frame_in}] [expr {$y - 5.0}]
+rect metal1 [expr {$right - $frame_out}] [expr {$y - 5.0}] [expr {$right - $frame_in}] [expr {$y - 1.0}]
+via1 [expr {$right - $frame_out + 0.05}] [expr {$y - 4.5}] [expr {$right - $frame_in - 0.05}] [expr {$y - 1.3}]
+pin vout metal2 [expr {$vout_right - 2.0}] [expr {$y - 5.1}] $vout_right [expr {$y - 0.7}] 6
+tap_metal $ring_left $ring_bottom [expr {$left - $ring_in}] $ring_top
+pin vss metal1 $ring_left $ring_bottom [expr {$left - $ring_in}] $ring_top 7
+
+select top cell
+gds write build/layout/pump.gds
+quit -noprompt
