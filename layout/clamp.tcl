@@ -145,6 +145,9 @@ pin vss metal1 [expr {$join - 0.1}] -0.1 [expr {$join + 0.1}] 0.1 2
 set join [expr {($right(M1) + $left(M2)) / 2.0}]
 box values [um [expr {$join - 0.1}]] [um -0.1] [um [expr {$join + 0.1}]] [um 0.1]
 label mid center metal1
+set join [expr {($right(M2) + $left(M3)) / 2.0}]
+box values [um [expr {$join - 0.1}]] [um -0.1] [um [expr {$join + 0.1}]] [um 0.1]
+label tap center metal1
 
 select top cell
 gds write build/layout/clamp.gds
