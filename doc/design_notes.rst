@@ -141,3 +141,54 @@ pg was counted high before vout existed
    noise on a 12 mV vout gave a pg rise at 0 V. pg is now taken as low while
    vout is below 0.1 V, where no logic level exists, and an edge needs a
    positive supply.
+
+Layout
+------
+
+The pump and the clamp are drawn by layout/pump.tcl and layout/clamp.tcl,
+which place the kit's devices with Magic's generators and wire them with
+plain rectangles and vias. Both are clean in Magic's and KLayout's DRC and
+match their LVS netlists in `signoff run signoff/core.toml`.
+
+- Pump: the nine diodes sit in a row at the capacitor pitch of 33 um, inside
+  one deep n-well. Each has its own p-well, whose guard ring is tied to the
+  gates in local interconnect, and the n-well between the p-wells carries an
+  n-tap frame tied to vout. A substrate ring on vss surrounds the deep
+  n-well. Each pump node joins the cathode of one diode to the anode of the
+  next in metal2 and drops in metal4 to the top plate of its capacitor, which
+  lies below the gap. The bottom plates reach four gate buses in metal2
+  through metal3 stubs.
+- Clamp: M1 to M4 in a row, each in its own guard ring, M1 and M2 in n-wells
+  of their own (vout and mid).
+
+The deep n-well floated in the first pump layout
+   The n-tap frame had local interconnect but no contact up to metal1, so the
+   extracted deep n-well was a floating net of its own. LVS still matched,
+   because the schematic has no well terminal. A contact at the vout end of
+   the frame now ties it, and the extracted netlist shows 0.62 pF from vout
+   to vss for the deep n-well.
+
+The shunt's unused gate pad was under the metal1 minimum area
+   The generator contacts the shunt's gate at both ends and only the bottom
+   pad is wired. Magic and KLayout flagged the top pad (met1.6), which is now
+   enlarged.
+
+Magic extracts the well junctions as a fixed area capacitance
+   Magic gives the p-well to deep n-well junction as 0.12 fF/um2 of area,
+   about 8 fF for each 65 um2 p-well. The kit's pw2dn model gives about 30 fF
+   (tt) to 35 fF (ss) for the same well at 0.5 V of reverse bias. The
+   difference, under 2 % of a 1.8 pF pump capacitor, is not added back,
+   because the wells are pump nodes inside the cell, which core.spice cannot
+   reach.
+
+The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
+   The tap follows a fast rise of vout only through the gate capacitances of
+   the chain and the shunt's overlap. The drawn mid and tap nets add about
+   3.0 fF and 2.1 fF to vss and 1.7 fF between them, which weakens that
+   coupling. The DC sweep is unchanged (clamp bench at slow_cold and fast_hot,
+   extracted and schematic within 0.5 %), but the unloaded start-up at ss,
+   0 C and 250 mV peaks at 1.824 V with the extracted clamp against 1.410 V
+   with the schematic clamp, both with the extracted pump (`signoff sim
+   signoff/copstart.toml noload --corner slow_cold --at vdd=0.25`). At tt and
+   200 mV the drawn clamp no longer conducts on the ripple, so vout settles
+   at 1.470 V instead of 1.177 V (startup bench). The clamp's tap is left to its redesign.
