@@ -191,4 +191,5 @@ The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
    with the schematic clamp, both with the extracted pump (`signoff sim
    signoff/copstart.toml noload --corner slow_cold --at vdd=0.25`). At tt and
    200 mV the drawn clamp no longer conducts on the ripple, so vout settles
-   at 1.470 V instead of 1.177 V (startup bench). The clamp's tap is left to its redesign.
+   at 1.470 V instead of 1.177 V (startup bench). The clamp's tap is left to
+   its redesign.

@@ -67,12 +67,20 @@ load pump -silent
 drc off
 
 # DIODES
-# Columns alternate source and drain at a 0.64 um pitch; the three inner
-# ones are the drain (anode), as in the schematic's junction areas.
-set anode_columns {-1.28 0 1.28}
-set cathode_columns {-1.92 -0.64 0.64 1.92}
-set half_pwell_x 2.755
-set half_pwell_y 5.895
+# Offsets of the kit's generator with no bottom gate contact: the diffusion
+# lies 0.155 um below the device origin, the gate pads start 0.16 um above
+# it, and the guard ring ends 0.715 um beyond w/2 and 0.655 um beyond the
+# outer contact columns. The p-well adds 0.18 um.
+set column_pitch [expr {$diode_l + 0.29}]
+set half_columns [expr {$diode_nf * $column_pitch / 2.0}]
+set outer_gate [expr {$half_columns - $column_pitch / 2.0}]
+set half_plate [expr {$half_columns + 0.38}]
+set half_pwell_x [expr {$half_columns + 0.835}]
+set half_pwell_y [expr {$diode_w / 2.0 + 0.895}]
+set diffusion_top [expr {$diode_w / 2.0 - 0.155}]
+set diffusion_bottom [expr {-$diode_w / 2.0 - 0.155}]
+set plate_top [expr {$diffusion_top + 0.755}]
+set plate_bottom [expr {$diffusion_bottom + 0.055}]
 
 for {set j 1} {$j <= 9} {incr j} {
     set x [expr {($j - 1) * $pitch}]
@@ -81,27 +89,34 @@ for {set j 1} {$j <= 9} {incr j} {
         w $diode_w l $diode_l nf $diode_nf guard 1 botc 0
 
     # gates to body through the guard ring, and to metal1
-    rect locali [expr {$x - 1.775}] [expr {$y + 5.035}] [expr {$x + 1.775}] [expr {$y + 5.715}]
-    rect metal1 [expr {$x - 1.755}] [expr {$y + 5.005}] [expr {$x + 1.755}] [expr {$y + 5.5}]
-    via1 [expr {$x - 1.5}] [expr {$y + 5.12}] [expr {$x + 1.5}] [expr {$y + 5.38}]
+    rect locali [expr {$x - $outer_gate - $diode_l / 2.0}] [expr {$y + $diffusion_top + 0.19}] \
+        [expr {$x + $outer_gate + $diode_l / 2.0}] [expr {$y + $diode_w / 2.0 + 0.715}]
+    rect metal1 [expr {$x - $outer_gate - 0.155}] [expr {$y + $diffusion_top + 0.16}] \
+        [expr {$x + $outer_gate + 0.155}] [expr {$y + $diffusion_top + 0.655}]
+    via1 [expr {$x - $outer_gate + 0.1}] [expr {$y + $diffusion_top + 0.275}] \
+        [expr {$x + $outer_gate - 0.1}] [expr {$y + $diffusion_top + 0.535}]
 
     # anode and cathode plates
-    foreach column $anode_columns {
-        via1 [expr {$x + $column - 0.13}] [expr {$y + 1.0}] [expr {$x + $column + 0.13}] [expr {$y + 4.5}]
+    # Columns alternate source and drain. The inner ones (odd) are the drain,
+    # or anode, as in the schematic's junction areas.
+    for {set i 0} {$i <= $diode_nf} {incr i} {
+        set column [expr {$x - $half_columns + $i * $column_pitch}]
+        if {$i % 2} {
+            via1 [expr {$column - 0.13}] [expr {$y + 1.0}] [expr {$column + 0.13}] [expr {$y + $diffusion_top - 0.345}]
+        } else {
+            via1 [expr {$column - 0.13}] [expr {$y + $diffusion_bottom + 0.355}] [expr {$column + 0.13}] [expr {$y - 1.0}]
+        }
     }
-    foreach column $cathode_columns {
-        via1 [expr {$x + $column - 0.13}] [expr {$y - 4.8}] [expr {$x + $column + 0.13}] [expr {$y - 1.0}]
-    }
-    rect metal2 [expr {$x - 2.3}] [expr {$y + 0.7}] [expr {$x + 2.3}] [expr {$y + 5.6}]
-    rect metal2 [expr {$x - 2.3}] [expr {$y - 5.1}] [expr {$x + 2.3}] [expr {$y - 0.7}]
+    rect metal2 [expr {$x - $half_plate}] [expr {$y + 0.7}] [expr {$x + $half_plate}] [expr {$y + $plate_top}]
+    rect metal2 [expr {$x - $half_plate}] [expr {$y + $plate_bottom}] [expr {$x + $half_plate}] [expr {$y - 0.7}]
 }
 
 # WELLS
 # One deep n-well on vout. Each diode's p-well is a hole in the n-well.
 set left [expr {-$half_pwell_x - 5.75}]
 set right [expr {8 * $pitch + $half_pwell_x + 5.75}]
-set bottom [expr {$diode_y - 8.5}]
-set top [expr {$diode_y + 8.5}]
+set bottom [expr {$diode_y - $half_pwell_y - 2.605}]
+set top [expr {$diode_y + $half_pwell_y + 2.605}]
 rect dnwell $left $bottom $right $top
 rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
 for {set j 1} {$j <= 9} {incr j} {
@@ -143,12 +158,12 @@ for {set k 1} {$k <= 8} {incr k} {
     set x [expr {($k - 1) * $pitch}]
     set middle [expr {$x + $pitch / 2.0}]
     set y $diode_y
-    rect metal2 [expr {$x + 2.0}] [expr {$y - 5.1}] [expr {$middle + 1.5}] [expr {$y - 0.7}]
-    rect metal2 [expr {$middle - 1.5}] [expr {$y + 0.7}] [expr {$x + $pitch - 2.0}] [expr {$y + 5.6}]
-    rect metal2 [expr {$middle - 1.5}] [expr {$y - 5.1}] [expr {$middle + 1.5}] [expr {$y + 5.6}]
-    via2 [expr {$middle - 1.2}] [expr {$y + 1.5}] [expr {$middle + 1.2}] [expr {$y + 4.5}]
-    rect metal3 [expr {$middle - 1.5}] [expr {$y - 4.5}] [expr {$middle + 1.5}] [expr {$y + 4.7}]
-    via3 [expr {$middle - 1.2}] [expr {$y - 4.2}] [expr {$middle + 1.2}] [expr {$y - 1.5}]
+    rect metal2 [expr {$x + $half_plate - 0.3}] [expr {$y + $plate_bottom}] [expr {$middle + 1.5}] [expr {$y - 0.7}]
+    rect metal2 [expr {$middle - 1.5}] [expr {$y + 0.7}] [expr {$x + $pitch - $half_plate + 0.3}] [expr {$y + $plate_top}]
+    rect metal2 [expr {$middle - 1.5}] [expr {$y + $plate_bottom}] [expr {$middle + 1.5}] [expr {$y + $plate_top}]
+    via2 [expr {$middle - 1.2}] [expr {$y + 1.5}] [expr {$middle + 1.2}] [expr {$y + $plate_top - 1.1}]
+    rect metal3 [expr {$middle - 1.5}] [expr {$y + $plate_bottom + 0.6}] [expr {$middle + 1.5}] [expr {$y + $plate_top - 0.9}]
+    via3 [expr {$middle - 1.2}] [expr {$y + $plate_bottom + 0.9}] [expr {$middle + 1.2}] [expr {$y - 1.5}]
     rect metal4 [expr {$middle - 1.5}] 10.0 [expr {$middle + 1.5}] [expr {$y - 1.5}]
     pin n$k metal2 [expr {$middle - 1.0}] [expr {$y - 0.5}] [expr {$middle + 1.0}] [expr {$y + 0.5}] [expr {$k + 7}]
 }
@@ -172,18 +187,18 @@ for {set k 1} {$k <= 8} {incr k} {
 
 # PORTS
 set y $diode_y
-rect metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] -2.0 [expr {$y + 5.6}]
-pin vin metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] [expr {-$pitch / 2.0 + 2.0}] [expr {$y + 5.6}] 1
+rect metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] [expr {-$half_plate + 0.3}] [expr {$y + $plate_top}]
+pin vin metal2 [expr {-$pitch / 2.0}] [expr {$y + 0.7}] [expr {-$pitch / 2.0 + 2.0}] [expr {$y + $plate_top}] 1
 for {set g 1} {$g <= 4} {incr g} {
     pin g$g metal2 $bus_left $bus_bottom($g) [expr {$bus_left + 2.0}] $bus_top($g) [expr {$g + 1}]
 }
 set x [expr {8 * $pitch}]
 set vout_right [expr {$x + $pitch / 2.0}]
-rect metal2 [expr {$x + 2.0}] [expr {$y - 5.1}] $vout_right [expr {$y - 0.7}]
+rect metal2 [expr {$x + $half_plate - 0.3}] [expr {$y + $plate_bottom}] $vout_right [expr {$y - 0.7}]
 tap_metal [expr {$right - $frame_out}] [expr {$y - 7.0}] [expr {$right - $frame_in}] [expr {$y - 5.0}]
 rect metal1 [expr {$right - $frame_out}] [expr {$y - 5.0}] [expr {$right - $frame_in}] [expr {$y - 1.0}]
 via1 [expr {$right - $frame_out + 0.05}] [expr {$y - 4.5}] [expr {$right - $frame_in - 0.05}] [expr {$y - 1.3}]
-pin vout metal2 [expr {$vout_right - 2.0}] [expr {$y - 5.1}] $vout_right [expr {$y - 0.7}] 6
+pin vout metal2 [expr {$vout_right - 2.0}] [expr {$y + $plate_bottom}] $vout_right [expr {$y - 0.7}] 6
 tap_metal $ring_left $ring_bottom [expr {$left - $ring_in}] $ring_top
 pin vss metal1 $ring_left $ring_bottom [expr {$left - $ring_in}] $ring_top 7
 
