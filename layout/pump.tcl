@@ -3,10 +3,12 @@ set diode_w 10.0          ;# finger width, um
 set diode_l 0.35
 set diode_nf 6
 set cap_side 30.0
+set cap_contact 20        ;# % of the top plate width under metal4
 set pitch 33.0            ;# diode and capacitor pitch, um
 set diode_y 30.0          ;# diode row centre; capacitor row centre at 0
 set bus_width 2.0
 set bus_space 1.0
+set bus_order {1 3 2 4}   ;# gate buses from the capacitors down
 
 # HELPERS
 proc um {x} {return [expr {round($x * 200)}]}
@@ -146,9 +148,12 @@ tap psubdiff psubdiffcont $ring_left $ring_bottom [expr {$left - $ring_in}] $rin
 tap psubdiff psubdiffcont [expr {$right + $ring_in}] $ring_bottom $ring_right $ring_top
 
 # CAPACITORS
+# Magic counts metal4 over metal3 across the plate (84 aF/um2) on top of the
+# device, although the top plate shields it, so only a strip of the top plate
+# is contacted and covered in metal4.
 for {set k 1} {$k <= 8} {incr k} {
     place cap$k sky130_fd_pr__cap_mim_m3_1 [expr {($k - 0.5) * $pitch}] 0 \
-        w $cap_side l $cap_side
+        w $cap_side l $cap_side ccov $cap_contact
 }
 
 # PUMP NODES
@@ -173,8 +178,10 @@ for {set k 1} {$k <= 8} {incr k} {
 set bus_left [expr {-$pitch / 2.0}]
 set bus_right [expr {8 * $pitch}]
 set cap_bottom -15.2
-for {set g 1} {$g <= 4} {incr g} {
-    set bus_top($g) [expr {$cap_bottom - 1.5 - ($g - 1) * ($bus_width + $bus_space)}]
+set rank 0
+foreach g $bus_order {
+    set bus_top($g) [expr {$cap_bottom - 1.5 - $rank * ($bus_width + $bus_space)}]
+    incr rank
     set bus_bottom($g) [expr {$bus_top($g) - $bus_width}]
     rect metal2 $bus_left $bus_bottom($g) $bus_right $bus_top($g)
 }
