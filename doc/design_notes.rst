@@ -157,7 +157,7 @@ match their LVS netlists in `signoff run signoff/core.toml`.
   n-well. Each pump node joins the cathode of one diode to the anode of the
   next in metal2 and drops in metal4 to the top plate of its capacitor, which
   lies below the gap. The bottom plates reach four gate buses in metal2
-  through metal3 stubs.
+  (g1, g3, g2, g4 from the capacitors down) through metal3 stubs.
 - Clamp: M1 to M4 in a row, each in its own guard ring, M1 and M2 in n-wells
   of their own (vout and mid).
 
@@ -173,13 +173,29 @@ The shunt's unused gate pad was under the metal1 minimum area
    pad is wired. Magic and KLayout flagged the top pad (met1.6), which is now
    enlarged.
 
+Magic counted metal4 to metal3 across each capacitor
+   With the top plate covered in metal4, the extraction added about 80 fF
+   from each top plate to its bottom plate on top of the 1.8 pF device,
+   although the top plate shields metal4 from metal3 in silicon. Only a strip
+   of a fifth of the top plate is now contacted, which leaves 19 fF.
+
 Magic extracts the well junctions as a fixed area capacitance
    Magic gives the p-well to deep n-well junction as 0.12 fF/um2 of area,
    about 8 fF for each 65 um2 p-well. The kit's pw2dn model gives about 30 fF
-   (tt) to 35 fF (ss) for the same well at 0.5 V of reverse bias. The
-   difference, under 2 % of a 1.8 pF pump capacitor, is not added back,
-   because the wells are pump nodes inside the cell, which core.spice cannot
-   reach.
+   (tt) to 35 fF (ss) for the same well with its 35 um of edge at 0.5 V of
+   reverse bias. Without the difference the converter with the extracted
+   pump stayed in quadrature after a quadrature seed at fast_hot (modestart,
+   268 degrees at 150 and 200 mV). The missing 27 fF per well now stands in
+   spice/core.spice from each diode's anode to vout, by hierarchical node
+   name, and the same runs end at 180 to 183 degrees. The mode selection is
+   that sensitive to a few tens of fF on the pump nodes.
+
+Adjacent gate buses coupled antiphase gates
+   In the order g1 to g4 each pair of neighbouring buses carried opposite
+   phases in the wanted mode, with about 17 fF between each pair, and the start-up
+   at fast_hot and 200 mV came up in quadrature (267 degrees). The buses are
+   now ordered g1, g3, g2, g4, so that gates of one phase lie side by side,
+   and that start-up runs at 182 degrees.
 
 The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
    The tap follows a fast rise of vout only through the gate capacitances of
@@ -189,7 +205,10 @@ The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
    extracted and schematic within 0.5 %), but the unloaded start-up at ss,
    0 C and 250 mV peaks at 1.824 V with the extracted clamp against 1.410 V
    with the schematic clamp, both with the extracted pump (`signoff sim
-   signoff/copstart.toml noload --corner slow_cold --at vdd=0.25`). At tt and
-   200 mV the drawn clamp no longer conducts on the ripple, so vout settles
-   at 1.470 V instead of 1.177 V (startup bench). The clamp's tap is left to
+   signoff/copstart.toml noload --corner slow_cold --at vdd=0.25`). The drawn
+   clamp also no longer conducts on the ripple. At tt and 200 mV vout settles
+   at 1.468 V instead of 1.174 V, and the input power falls from 60.0 uW to
+   57.1 uW (startup bench). At slow_cold and 200 mV vout settles at 1.595 V,
+   and ref_start reads 3.47 %, against 1.57 % with the schematic pump (with
+   its estimated loads) and the schematic clamp. The clamp's tap is left to
    its redesign.
