@@ -192,10 +192,10 @@ Magic extracts the well junctions as a fixed area capacitance
 
 Adjacent gate buses coupled antiphase gates
    In the order g1 to g4 each pair of neighbouring buses carried opposite
-   phases in the wanted mode, with about 17 fF between each pair, and the start-up
-   at fast_hot and 200 mV came up in quadrature (267 degrees). The buses are
-   now ordered g1, g3, g2, g4, so that gates of one phase lie side by side,
-   and that start-up runs at 182 degrees.
+   phases in the wanted mode, with about 17 fF between each pair, and the
+   start-up at fast_hot and 200 mV came up in quadrature (267 degrees). The
+   buses are now ordered g1, g3, g2, g4, so that gates of one phase lie side
+   by side, and that start-up runs at 182 degrees.
 
 The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
    The tap follows a fast rise of vout only through the gate capacitances of
