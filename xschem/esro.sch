@@ -90,33 +90,3 @@ C {lab_pin.sym} 200 880 0 1 {name=l37 lab=vin}
 T {0.1 pF from vin to g1 and g3 only turns the input step into an
 antiphase kick. Larger caps lower the frequency and slow the
 start-up more than the kick gains. Bottom plates on vin.} 350 800 0 0 0.20 0.20 {}
-T {ESTIMATED WIRE LOADS} -100 1000 0 0 0.40 0.40 {}
-C {capa.sym} 0 1150 0 0 {name=C11 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 0 1120 0 1 {name=l38 lab=d1}
-C {lab_pin.sym} 0 1180 0 1 {name=l39 lab=vss}
-C {capa.sym} 150 1150 0 0 {name=C12 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 150 1120 0 1 {name=l40 lab=d2}
-C {lab_pin.sym} 150 1180 0 1 {name=l41 lab=vss}
-C {capa.sym} 300 1150 0 0 {name=C13 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 300 1120 0 1 {name=l42 lab=d3}
-C {lab_pin.sym} 300 1180 0 1 {name=l43 lab=vss}
-C {capa.sym} 450 1150 0 0 {name=C14 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 450 1120 0 1 {name=l44 lab=d4}
-C {lab_pin.sym} 450 1180 0 1 {name=l45 lab=vss}
-C {capa.sym} 600 1150 0 0 {name=C15 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 600 1120 0 1 {name=l46 lab=g1}
-C {lab_pin.sym} 600 1180 0 1 {name=l47 lab=vss}
-C {capa.sym} 750 1150 0 0 {name=C16 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 750 1120 0 1 {name=l48 lab=g2}
-C {lab_pin.sym} 750 1180 0 1 {name=l49 lab=vss}
-C {capa.sym} 900 1150 0 0 {name=C17 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 900 1120 0 1 {name=l50 lab=g3}
-C {lab_pin.sym} 900 1180 0 1 {name=l51 lab=vss}
-C {capa.sym} 1050 1150 0 0 {name=C18 m=1 value=30f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1050 1120 0 1 {name=l52 lab=g4}
-C {lab_pin.sym} 1050 1180 0 1 {name=l53 lab=vss}
-C {capa.sym} 1200 1150 0 0 {name=C19 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 1200 1120 0 1 {name=l54 lab=star}
-C {lab_pin.sym} 1200 1180 0 1 {name=l55 lab=vss}
-T {Estimated wire load, 30 fF on each drain and gate route to its pad.} 0 1220 0 0 0.20 0.20 {}
-T {Estimated wire load and MIM bottom-plate load on the star node.} 0 1250 0 0 0.20 0.20 {}
