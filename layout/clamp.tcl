@@ -1,19 +1,35 @@
 # SIZES
-set upper_w 0.42          ;# tap diodes M1 and M2, pfet_01v8
-set upper_l 4.0
-set leaker_w 0.42         ;# M3, nfet_01v8
-set leaker_l 0.5
-set shunt_w 4.0           ;# M4, nfet_01v8
+# These must equal the sizes in xschem/clamp.sch, which LVS compares.
+set diode_w 0.42          ;# M1, pfet_01v8 diode from vout to the tap
+set diode_l 1.7
+set chain_w 0.42          ;# M2 to M6, nfet_03v3_nvt in series at zero VGS
+set chain_l 0.9
+set shunt_w 1.0           ;# M7, nfet_01v8
 set shunt_l 0.15
-set gap 2.0               ;# between guard rings, um
 
-# Offsets of the kit's generator for one finger: contact column from the
-# gate centre beyond l/2, guard ring outer edge beyond that column, and the
-# gate pad above w/2 (nfet, pfet).
+# SPACING (um, between guard ring edges)
+set chain_gap 0.5         ;# between neighbouring chain devices
+set well_gap 1.1          ;# chain to the diode's n-well ring, MV diffusion to n-well
+set shunt_gap 0.5         ;# diode ring to the shunt ring
+
+# Generator geometry for one finger with its gate contacted on top only, in
+# the device's own coordinates: contact column centre beyond l/2, guard ring
+# outer edge beyond that column, diffusion centre, gate pad bottom and top
+# beyond w/2 from that centre, and the bottom and top ring contact rows
+# beyond w/2.
 set column_offset 0.145
-set ring_offset 0.655
-set pad_offset(nfet) 0.16
+set ring_offset(pfet) 0.655
+set ring_offset(nvt) 0.815
+set ring_offset(nfet) 0.655
+set diff_centre(pfet) -0.18
+set diff_centre(nvt) -0.155
+set diff_centre(nfet) -0.155
 set pad_offset(pfet) 0.205
+set pad_offset(nvt) 0.16
+set pad_offset(nfet) 0.16
+set ring_row(nvt) 0.57
+set ring_row(nfet) 0.39
+set ring_top(nvt) 0.88
 
 # HELPERS
 proc um {x} {return [expr {round($x * 200)}]}
@@ -23,13 +39,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A via centred on (x, y) with its two metals grown around it.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
+# Places a kit device with its own origin at (x, y) in um.
 proc place {name device x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$device $name {*}$args
@@ -52,100 +62,103 @@ load clamp -silent
 drc off
 
 # DEVICES
-# In a row, each in its own guard ring: M1 and M2 in n-wells of their own
-# (vout and mid), M3 and M4 in the substrate. Left and right are the two
-# contact columns of each device.
+# One row, each device in its own guard ring: the chain M6 to M2 from the
+# left, then the diode M1 in an n-well on vout, then the shunt M7. Each cell
+# is placed so that its diffusion centre lies at y = 0, except the shunt,
+# whose gate pad is lowered to the height of M1's. The gates are contacted
+# on top only, which keeps poly off the tap.
 set devices {
-    M1 pfet sky130_fd_pr__pfet_01v8 upper
-    M2 pfet sky130_fd_pr__pfet_01v8 upper
-    M3 nfet sky130_fd_pr__nfet_01v8 leaker
-    M4 nfet sky130_fd_pr__nfet_01v8 shunt
+    M6 nvt sky130_fd_pr__nfet_03v3_nvt chain
+    M5 nvt sky130_fd_pr__nfet_03v3_nvt chain
+    M4 nvt sky130_fd_pr__nfet_03v3_nvt chain
+    M3 nvt sky130_fd_pr__nfet_03v3_nvt chain
+    M2 nvt sky130_fd_pr__nfet_03v3_nvt chain
+    M1 pfet sky130_fd_pr__pfet_01v8 diode
+    M7 nfet sky130_fd_pr__nfet_01v8 shunt
 }
-set x 0.0
+set gap_before [dict create nvt $chain_gap pfet $well_gap nfet $shunt_gap]
+set x [expr {-$chain_gap}]
 foreach {name type device size} $devices {
     set w [set ${size}_w]
     set l [set ${size}_l]
     set column [expr {$l / 2.0 + $column_offset}]
-    set half [expr {$column + $ring_offset}]
-    set x [expr {$x + $half}]
-    place $name $device $x 0 w $w l $l nf 1 guard 1
+    set half [expr {$column + $ring_offset($type)}]
+    set x [expr {$x + [dict get $gap_before $type] + $half}]
+    set pad_bottom($name) [expr {$w / 2.0 + $pad_offset($type)}]
+    set dy($name) 0.0
+    if {$type eq "nfet"} {
+        set dy($name) [expr {$pad_bottom(M1) - $pad_bottom($name)}]
+        set pad_bottom($name) $pad_bottom(M1)
+    }
+    place $name $device $x [expr {$dy($name) - $diff_centre($type)}] w $w l $l nf 1 guard 1 botc 0
+    set type_of($name) $type
     set centre($name) $x
     set left($name) [expr {$x - $column}]
     set right($name) [expr {$x + $column}]
+    set ring_left($name) [expr {$x - $half}]
+    set ring_right($name) [expr {$x + $half}]
     set width($name) $w
-    set pad_bottom($name) [expr {$w / 2.0 + $pad_offset($type)}]
-    set x [expr {$x + $half + $gap}]
+    set x [expr {$x + $half}]
 }
 
-# Ties the guard ring (body) to one contact column in local interconnect.
-proc body_tie {name side} {
-    global centre left right ring_offset
-    if {$side eq "left"} {
-        rect locali [expr {$left($name) - $ring_offset + 0.1}] -0.1 $left($name) 0.1
-    } else {
-        rect locali $right($name) -0.1 [expr {$right($name) + $ring_offset - 0.1}] 0.1
-    }
+# CHAIN
+# Each gate to the top of its own ring in local interconnect, and the
+# source of one device to the drain of the next in metal1 across the rings.
+set chain {M6 M5 M4 M3 M2}
+foreach name $chain {
+    rect locali [expr {$centre($name) - 0.2}] [expr {$pad_bottom($name) + 0.05}] \
+        [expr {$centre($name) + 0.2}] [expr {$width($name) / 2.0 + $ring_top(nvt) + 0.1}]
+}
+foreach {from to} {M6 M5 M5 M4 M4 M3 M3 M2} {
+    rect metal1 $right($from) -0.1 $left($to) 0.1
 }
 
-# Ties the top gate pad to one contact column in metal1.
-proc gate_tie {name side} {
-    global centre left right width pad_bottom
-    set top [expr {$pad_bottom($name) + 0.23}]
-    set bottom [expr {$width($name) / 2.0 - 0.1}]
-    if {$side eq "left"} {
-        rect metal1 [expr {$left($name) - 0.115}] $bottom [expr {$left($name) + 0.3}] $top
-    } else {
-        rect metal1 [expr {$right($name) - 0.3}] $bottom [expr {$right($name) + 0.115}] $top
-    }
+# M6's source to its ring
+rect locali [expr {$ring_left(M6) + 0.1}] -0.09 $left(M6) 0.09
+
+# DIODE
+# M1: tap on the left column and the gate, vout on the right column and the
+# n-well ring.
+rect metal1 [expr {$left(M1) - 0.115}] -0.1 [expr {$left(M1) + 0.3}] [expr {$pad_bottom(M1) + 0.23}]
+rect locali $right(M1) -0.09 [expr {$ring_right(M1) - 0.1}] 0.09
+
+# SHUNT
+# M7: vout on the left column, vss on the right column and the ring
+rect locali $right(M7) -0.09 [expr {$ring_right(M7) - 0.1}] 0.09
+
+# TAP
+# The shortest joins: M2's drain to M1's drain, and M1's gate pad straight
+# to M7's gate pad.
+rect metal1 $right(M2) -0.1 $left(M1) 0.1
+rect metal1 [expr {$centre(M1) + 0.5}] $pad_bottom(M1) [expr {$centre(M7) + 0.145}] \
+    [expr {$pad_bottom(M1) + 0.23}]
+
+# VOUT
+rect metal1 $right(M1) -0.1 $left(M7) 0.1
+
+# VSS
+# One metal1 rail over the bottom rows of the chain and shunt rings, so that
+# no ring joins vss only through the substrate. The shunt's row lies lower,
+# and the rail steps down under its drain column.
+set rail_top -1e9
+set rail_bottom 1e9
+foreach name [concat $chain M7] {
+    set type $type_of($name)
+    set row_top($name) [expr {$dy($name) - $width($name) / 2.0 - $ring_row($type)}]
+    set row_bottom [expr {$row_top($name) - 0.17}]
+    set half [expr {$type eq "nvt" ? 0.6 : 0.3}]
+    rect viali [expr {$centre($name) - $half}] $row_bottom [expr {$centre($name) + $half}] $row_top($name)
+    set rail_top [expr {max($rail_top, $row_top($name) + 0.03)}]
+    set rail_bottom [expr {min($rail_bottom, $row_bottom - 0.03)}]
 }
-
-# M1: vout (left) to mid (right and gate), body on vout
-body_tie M1 left
-gate_tie M1 right
-# M2: mid (left) to tap (right and gate), body on mid
-body_tie M2 left
-gate_tie M2 right
-# M3: tap (left) to vss (right and gate), body on vss
-body_tie M3 right
-gate_tie M3 right
-# M4: vss (left) to vout (right), gate on tap, body on vss
-body_tie M4 left
-
-# The shunt's top gate pad is unused and too small alone for metal1.
-rect metal1 [expr {$centre(M4) - 0.145}] $pad_bottom(M4) [expr {$centre(M4) + 0.145}] [expr {$pad_bottom(M4) + 0.35}]
-
-# WIRING
-# mid, tap and vss join neighbouring columns in metal1 across the rings.
-rect metal1 $right(M1) -0.1 $left(M2) 0.1
-rect metal1 $right(M2) -0.1 $left(M3) 0.1
-rect metal1 $right(M3) -0.1 $left(M4) 0.1
-
-# vout in metal2 over the row, from M1's source to M4's drain
-set track [expr {$width(M4) / 2.0 + 1.2}]
-via1 $left(M1) 0
-via1 $right(M4) [expr {$width(M4) / 2.0 - 0.5}]
-rect metal2 [expr {$left(M1) - 0.25}] -0.16 [expr {$left(M1) + 0.25}] [expr {$track + 0.5}]
-rect metal2 [expr {$left(M1) - 0.25}] $track [expr {$right(M4) + 0.25}] [expr {$track + 0.5}]
-rect metal2 [expr {$right(M4) - 0.25}] [expr {$width(M4) / 2.0 - 0.66}] [expr {$right(M4) + 0.25}] [expr {$track + 0.5}]
-
-# tap in metal2 under the row, from the M2-M3 join to M4's bottom gate pad
-set gate_via [expr {-$pad_bottom(M4) - 0.5}]
-set join [expr {($right(M2) + $left(M3)) / 2.0}]
-via1 $join 0
-rect metal1 [expr {$centre(M4) - 0.145}] $gate_via [expr {$centre(M4) + 0.145}] [expr {-$pad_bottom(M4)}]
-via1 $centre(M4) $gate_via
-rect metal2 [expr {$join - 0.25}] [expr {-$track - 0.5}] [expr {$join + 0.25}] 0.16
-rect metal2 [expr {$join - 0.25}] [expr {-$track - 0.5}] [expr {$centre(M4) + 0.25}] [expr {-$track}]
-rect metal2 [expr {$centre(M4) - 0.25}] [expr {-$track - 0.5}] [expr {$centre(M4) + 0.25}] [expr {$gate_via + 0.16}]
+rect metal1 [expr {$centre(M6) - 0.66}] $rail_bottom $ring_left(M7) $rail_top
+rect metal1 $ring_left(M7) $rail_bottom [expr {$centre(M7) + 0.36}] [expr {$row_top(M7) + 0.03}]
 
 # PORTS
-pin vout metal2 [expr {$left(M1) - 0.25}] $track [expr {$left(M1) + 0.25}] [expr {$track + 0.5}] 1
-set join [expr {($right(M3) + $left(M4)) / 2.0}]
-pin vss metal1 [expr {$join - 0.1}] -0.1 [expr {$join + 0.1}] 0.1 2
-set join [expr {($right(M1) + $left(M2)) / 2.0}]
-box values [um [expr {$join - 0.1}]] [um -0.1] [um [expr {$join + 0.1}]] [um 0.1]
-label mid center metal1
-set join [expr {($right(M2) + $left(M3)) / 2.0}]
+set join [expr {($right(M1) + $left(M7)) / 2.0}]
+pin vout metal1 [expr {$join - 0.1}] -0.1 [expr {$join + 0.1}] 0.1 1
+pin vss metal1 [expr {$centre(M6) - 0.66}] $rail_bottom [expr {$centre(M6) - 0.3}] $rail_top 2
+set join [expr {($right(M2) + $left(M1)) / 2.0}]
 box values [um [expr {$join - 0.1}]] [um -0.1] [um [expr {$join + 0.1}]] [um 0.1]
 label tap center metal1
 
