@@ -217,8 +217,11 @@ match their LVS netlists in `signoff run signoff/core.toml`.
   next in metal2 and drops in metal4 to the top plate of its capacitor, which
   lies below the gap. The bottom plates reach four gate buses in metal2
   (g1, g3, g2, g4 from the capacitors down) through metal3 stubs.
-- Clamp: M1 to M4 in a row, each in its own guard ring, M1 and M2 in n-wells
-  of their own (vout and mid).
+- Clamp: the five native devices M6 to M2, the pfet diode M1 and the shunt
+  M7 in a row, each in its own guard ring, M1 in an n-well on vout. Every
+  gate is contacted on top only. The tap is two metal1 strips, M2's drain to
+  M1's drain and M1's gate pad to M7's, and a metal1 rail over the bottom
+  rows of the native and shunt rings carries vss.
 
 The deep n-well floated in the first pump layout
    The n-tap frame had local interconnect but no contact up to metal1, so the
@@ -271,3 +274,22 @@ The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
    and ref_start reads 3.47 %, against 1.57 % with the schematic pump (with
    its estimated loads) and the schematic clamp. The clamp's tap is left to
    its redesign.
+
+   The redesigned clamp (one pfet diode over five native devices) is drawn
+   with about 0.9 fF of wiring from the tap to vss and 1.0 fF to vout
+   (`signoff extract signoff/core.toml clamp`). The same noload run at
+   slow_cold and 250 mV peaks at 1.537 V with it, against 1.531 V with the
+   schematic clamp in a scratch copy of copstart.toml. The startup runs were
+   not repeated.
+
+The redrawn clamp's native gates floated
+   With the bottom gate contact left out (``botc 0``), the generator shifts
+   the device down in its cell, so the ring's top contact row lies 0.88 um
+   beyond w/2 and the bottom row 0.57 um. The local interconnect from each
+   gate pad stopped short of the top row, and LVS found five gates off vss.
+   The script now holds an offset for each row.
+
+The native rings sat too close to the diode's n-well
+   Magic wants 0.825 um from MV diffusion to a thin-oxide n-well (hvi.5 with
+   nsd/psd.5). With 1.0 um between M2's ring and M1's, the n-well's 0.18 um
+   overhang left 0.82 um. The gap is now 1.1 um.
