@@ -20,11 +20,18 @@ vload vout load 0
 bload load 0 i = 1u * tanh(max(v(load), 0) / 25m)
 cpg pg 0 6p  $ pad and microcontroller input
 
+* RUN LENGTH
+* At 150 mV the output settles near the power-good threshold, and pg needs
+* about 60 us to show whether it gives one clean edge.
+.param stop = {vdd < 0.175 ? 60u : 20u}
+.csparam stop = {stop}
+
 .control
 set num_threads=1
-save v(vout) v(vin) i(vsense) i(vload) v(pg) v(xdie.vref) v(g1) v(g2)
-tran 0.5n 20u 0 1n
+save v(vout) v(vin) i(vsense) i(vload) v(pg) v(xdie.vref) v(xdie.xpgcomp.pgb) v(g1) v(g2)
+tran 0.5n $&stop 0 1n
 let vref = v(xdie.vref)
-write startup.raw v(vout) v(vin) i(vsense) i(vload) v(pg) vref v(g1) v(g2)
+let pgb = v(xdie.xpgcomp.pgb)
+write startup.raw v(vout) v(vin) i(vsense) i(vload) v(pg) vref pgb v(g1) v(g2)
 .endc
 .end

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path pg.raw]]
-lassign [report::signals $wave {time v(vout) v(pg)}] time vout pg
+lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready)}] time vout pg vref ready
 set pg [wave::logic $pg $vout]
 set margin [wave::difference $pg [wave::scaled $vout 0.5]]
 set high [wave::difference $pg [wave::scaled $vout 0.7]]
@@ -30,6 +30,27 @@ report::figure hyst_v %.4f {
 }
 report::figure pg_edges %d {
     wave::edges $time $pg $vout
+}
+
+# The settled reference is its mean over the samples where vout is within
+# 2 % of its highest value (the hold of the ramp, or the settled weak supply).
+report::figure ready_err_pct %.3f {
+    set top [wave::extreme $time $vout [lindex $time 0] [lindex $time end] max]
+    set sum 0.0
+    set count 0
+    foreach level $vout value $vref {
+        if {$level >= 0.98 * $top} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    set final [expr {$sum / $count}]
+    if {$final <= 0} {
+        error "settled reference $final is not positive"
+    }
+    set powered [wave::first_crossing $time $vout 0.3 rise]
+    set released [wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered]
+    expr {100.0 * abs([wave::at $time $vref $released] - $final) / $final}
 }
 
 report::finish

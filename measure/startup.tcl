@@ -5,8 +5,8 @@ set stepTime 0.0
 set window 1e-6
 
 set wave [report::load [report::raw_path startup.raw]]
-lassign [report::signals $wave {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(g1) v(g2)}] \
-    time vout vin iin iload pg vref g1 g2
+lassign [report::signals $wave {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(pgb) v(g1) v(g2)}] \
+    time vout vin iin iload pg vref pgb g1 g2
 
 set stop [lindex $time end]
 set start [expr {$stop - $window}]
@@ -43,13 +43,26 @@ report::figure pg_rise_v %.4f {
 report::figure pg_edges %d {
     wave::edges $time $pg $vout
 }
+report::figure pg_under_080_us %.4f {
+    expr {[wave::time_high $time $pg $vout 0.80] * 1e6}
+}
+
+# The comparator decides when the pad driver input pgb falls, several us
+# before the slow pad crosses half the output. pgb can dip at power-up, so
+# the decision is the last fall of pgb before the pad rises.
 report::figure vref_err_pct %.3f {
     set final [wave::mean $time $vref $start $stop]
-    set atRise [wave::at $time $vref [wave::first_crossing $time $pgMargin 0 rise]]
+    set padRise [wave::first_crossing $time $pgMargin 0 rise]
+    set falls [wave::crossings $time [wave::difference $pgb [wave::scaled $vout 0.5]] 0 fall]
+    set falls [lmap edge $falls {if {$edge > $padRise} continue; set edge}]
+    if {[llength $falls] == 0} {
+        error "pgb never falls before the pad rises"
+    }
+    set decided [lindex $falls end]
     if {$final <= 0} {
         error "settled reference $final is not positive"
     }
-    expr {100.0 * abs($atRise - $final) / $final}
+    expr {100.0 * abs([wave::at $time $vref $decided] - $final) / $final}
 }
 
 # OSCILLATOR

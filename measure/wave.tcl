@@ -95,6 +95,22 @@ proc wave::logic {values supply {floor 0.1}} {
     lmap value $values level $supply {expr {$level < $floor ? 0.0 : $value}}
 }
 
+# Time during which a logic signal is above half its supply while that
+# supply lies between 0.1 V (below which no logic level exists) and level.
+proc wave::time_high {time values supply level} {
+    wave::check $time $values
+    wave::same_length $values $supply
+    set total 0.0
+    set previous [lindex $time 0]
+    foreach t [lrange $time 1 end] value [lrange $values 1 end] supplyValue [lrange $supply 1 end] {
+        if {$supplyValue >= 0.1 && $supplyValue < $level && $value > 0.5 * $supplyValue} {
+            set total [expr {$total + $t - $previous}]
+        }
+        set previous $t
+    }
+    return $total
+}
+
 # Value at time t, linearly interpolated.
 proc wave::at {time values t} {
     wave::check $time $values

@@ -33,11 +33,12 @@ test startup-1 {known answers of the start-up case} -body {
         [near [dict get $figures pg_v] 1.2 0.001] \
         [near [dict get $figures pg_rise_v] 1.1919 0.001] \
         [dict get $figures pg_edges] \
-        [near [dict get $figures vref_err_pct] 8.205 0.01] \
+        [near [dict get $figures pg_under_080_us] 0.0 1e-9] \
+        [near [dict get $figures vref_err_pct] 13.532 0.01] \
         [near [dict get $figures phase_deg] 180 0.5] \
         [near [dict get $figures amplitude_v] 0.4 0.002] \
         [near [dict get $figures frequency_mhz] 30 0.05]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test startup-2 {a lagging quarter cycle reads 90 degrees (ASCII raw)} -body {
     lassign [measure startup startup_quadrature.raw] code figures
@@ -52,8 +53,20 @@ test startup-3 {a leading quarter cycle reads 270 degrees, not 90} -body {
 test startup-4 {power-good that never rises leaves its figures out} -body {
     lassign [measure startup startup_no_pg.raw] code figures
     list $code [dict exists $figures pg_rise_v] [dict exists $figures vref_err_pct] \
-        [dict get $figures pg_edges] [near [dict get $figures vout_v] 1.2 0.001]
-} -result {0 0 0 0 1}
+        [dict get $figures pg_edges] [near [dict get $figures vout_v] 1.2 0.001] \
+        [near [dict get $figures pg_under_080_us] 0.0 1e-9]
+} -result {0 0 0 0 1 1}
+
+test startup-6 {pg high from 0.5 us is early until vout reaches 0.80 V at 1.099 us} -body {
+    lassign [measure startup startup_early_pg.raw] code figures
+    list $code [near [dict get $figures pg_under_080_us] 0.599 0.002] \
+        [near [dict get $figures pg_rise_v] 0.472 0.002]
+} -result {0 1 1}
+
+test startup-7 {a raw file without the driver input pgb fails} -body {
+    lassign [measure startup startup_missing_pgb.raw] code figures
+    list [expr {$code != 0}] [dict size $figures]
+} -result {1 0}
 
 # POWER-GOOD
 test pg-1 {rising and falling thresholds are not swapped} -body {
@@ -62,8 +75,14 @@ test pg-1 {rising and falling thresholds are not swapped} -body {
         [near [dict get $figures rise_v] 0.86 0.001] \
         [near [dict get $figures fall_v] 0.76 0.001] \
         [near [dict get $figures hyst_v] 0.10 0.001] \
-        [dict get $figures pg_edges]
-} -result {0 1 1 1 1}
+        [dict get $figures pg_edges] \
+        [near [dict get $figures ready_err_pct] 13.13 0.02]
+} -result {0 1 1 1 1 1}
+
+test pg-5 {ready at 80 us finds vref within 1.37 %, at 40 us within 13.1 %} -body {
+    lassign [measure pg pg_late_ready.raw] code figures
+    list $code [near [dict get $figures ready_err_pct] 1.371 0.01]
+} -result {0 1}
 
 test pg-2 {the ASCII raw file gives the same thresholds} -body {
     lassign [measure pg pg_ramp_ascii.raw] code figures
@@ -142,6 +161,7 @@ foreach {name raw} {
     not-a-number not_a_number.raw
     complex complex.raw
     missing-signal pg_missing_signal.raw
+    missing-ready pg_missing_ready.raw
 } {
     test broken-$name "$raw fails with no figure" -body {
         lassign [measure pg $raw] code figures

@@ -44,8 +44,10 @@ proc samples {stop step body} {
 }
 
 # START-UP: vout 1.2 V (1 - exp(-t/1us)), pg switched to vout at 5 us,
+# the driver input pgb following vout, with a power-up dip from 0.5 to
+# 0.6 us, until it falls at 4 us,
 # vref 0.3 V (1 - exp(-t/2us)), 30 MHz gates 0.4 V around 0.2 V
-proc startup_case {path phase {pgTime 5e-6} {format binary}} {
+proc startup_case {path phase {pgTime 5e-6} {format binary} {pgbTime 4e-6}} {
     set pi 3.141592653589793
     set stop 20e-6
     set step 1e-9
@@ -56,19 +58,23 @@ proc startup_case {path phase {pgTime 5e-6} {format binary}} {
     set iload [samples $stop $step {expr {1e-6}}]
     set pg [samples $stop $step [list expr "\$t >= $pgTime ? 1.2 * (1 - exp(-\$t / 1e-6)) : 0.0"]]
     set vref [samples $stop $step {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
+    set pgb [samples $stop $step [list expr "\$t >= $pgbTime || (\$t >= 0.5e-6 && \$t < 0.6e-6) ? 0.0 : 1.2 * (1 - exp(-\$t / 1e-6))"]]
     set g1 [samples $stop $step [list expr "0.2 + 0.4 * sin(2 * $pi * 30e6 * \$t)"]]
     set g2 [samples $stop $step [list expr "0.2 + 0.4 * sin(2 * $pi * 30e6 * \$t - $phase * $pi / 180)"]]
-    write_raw $path {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(g1) v(g2)} \
-        [list $time $vout $vin $iin $iload $pg $vref $g1 $g2] $format
+    write_raw $path {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(pgb) v(g1) v(g2)} \
+        [list $time $vout $vin $iin $iload $pg $vref $pgb $g1 $g2] $format
 }
 
 # PG RAMP: 0.01 V/us up to 1.05 V, hold 5 us, down to 0.7 V; pg follows vout
-# above 0.86 V rising and drops below 0.76 V falling
-proc pg_case {path rise fall {format binary}} {
+# above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
+# (1 - exp(-t/20us)) and ready rising to vout at readyTime
+proc pg_case {path rise fall {format binary} {readyTime 40e-6}} {
     set step 10e-9
     set time {}
     set vout {}
     set pg {}
+    set vref {}
+    set ready {}
     set high 0
     for {set index 0} {$index * $step <= 140e-6} {incr index} {
         set t [expr {$index * $step}]
@@ -87,8 +93,10 @@ proc pg_case {path rise fall {format binary}} {
         lappend time $t
         lappend vout $v
         lappend pg [expr {$high ? $v : 0.0}]
+        lappend vref [expr {0.3 * (1 - exp(-$t / 20e-6))}]
+        lappend ready [expr {$t >= $readyTime ? $v : 0.0}]
     }
-    write_raw $path {time v(vout) v(pg)} [list $time $vout $pg] $format
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready)} [list $time $vout $pg $vref $ready] $format
 }
 
 # PG EDGES: a slow pg edge with 20 mV of supply ripple, and pg that drops
@@ -105,7 +113,8 @@ proc edge_case {path chatter} {
         set body {expr {$t < 4e-6 ? 0.0 : min(1.2, ($t - 4e-6) * 0.15e6)}}
     }
     set pg [samples $stop $step $body]
-    write_raw $path {time v(vout) v(pg)} [list $time $vout $pg]
+    set vref [samples $stop $step {expr {0.3}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready)} [list $time $vout $pg $vref $vout]
 }
 
 # NO LOAD: overshoot to a peak then settle, with the peak early or late
@@ -156,9 +165,11 @@ clamp_case [file join $folder clamp_sweep.raw]
 startup_case [file join $folder startup_antiphase.raw] 180
 startup_case [file join $folder startup_quadrature.raw] 90 5e-6 ascii
 startup_case [file join $folder startup_leading.raw] 270
-startup_case [file join $folder startup_no_pg.raw] 180 1.0
+startup_case [file join $folder startup_no_pg.raw] 180 1.0 binary 1.0
+startup_case [file join $folder startup_early_pg.raw] 180 0.5e-6
 pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
+pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 80e-6
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
 noload_case [file join $folder noload_early.raw] 4e-6
@@ -187,3 +198,16 @@ close $handle
 set handle [open [file join $folder pg_missing_signal.raw] wb]
 puts -nonewline $handle [string map {v(pg) v(xx)} $text]
 close $handle
+
+# MISSING NEW SIGNALS: the pg ramp without v(ready), the start-up without v(pgb)
+foreach {source target from} {
+    pg_ramp.raw pg_missing_ready.raw v(ready)
+    startup_antiphase.raw startup_missing_pgb.raw v(pgb)
+} {
+    set handle [open [file join $folder $source] rb]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $folder $target] wb]
+    puts -nonewline $handle [string map [list $from v(xx)] $text]
+    close $handle
+}
