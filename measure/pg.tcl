@@ -34,6 +34,8 @@ report::figure pg_edges %d {
 
 # The settled reference is its mean over the samples where vout is within
 # 2 % of its highest value (the hold of the ramp, or the settled weak supply).
+# ready is taken from vout = 0.5 V on, because below that the logic that
+# drives it cannot hold a level and it follows the supply.
 report::figure ready_err_pct %.3f {
     set top [wave::extreme $time $vout [lindex $time 0] [lindex $time end] max]
     set sum 0.0
@@ -48,7 +50,7 @@ report::figure ready_err_pct %.3f {
     if {$final <= 0} {
         error "settled reference $final is not positive"
     }
-    set powered [wave::first_crossing $time $vout 0.3 rise]
+    set powered [wave::first_crossing $time $vout 0.5 rise]
     set released [wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered]
     expr {100.0 * abs([wave::at $time $vref $released] - $final) / $final}
 }

@@ -76,12 +76,12 @@ test pg-1 {rising and falling thresholds are not swapped} -body {
         [near [dict get $figures fall_v] 0.76 0.001] \
         [near [dict get $figures hyst_v] 0.10 0.001] \
         [dict get $figures pg_edges] \
-        [near [dict get $figures ready_err_pct] 13.13 0.02]
+        [near [dict get $figures ready_err_pct] 4.533 0.01]
 } -result {0 1 1 1 1 1}
 
-test pg-5 {ready at 80 us finds vref within 1.37 %, at 40 us within 13.1 %} -body {
+test pg-5 {ready at 90 us finds vref within 0.65 %, at 60 us within 4.53 %} -body {
     lassign [measure pg pg_late_ready.raw] code figures
-    list $code [near [dict get $figures ready_err_pct] 1.371 0.01]
+    list $code [near [dict get $figures ready_err_pct] 0.647 0.01]
 } -result {0 1}
 
 test pg-2 {the ASCII raw file gives the same thresholds} -body {

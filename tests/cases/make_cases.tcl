@@ -68,7 +68,7 @@ proc startup_case {path phase {pgTime 5e-6} {format binary} {pgbTime 4e-6}} {
 # PG RAMP: 0.01 V/us up to 1.05 V, hold 5 us, down to 0.7 V; pg follows vout
 # above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
 # (1 - exp(-t/20us)) and ready rising to vout at readyTime
-proc pg_case {path rise fall {format binary} {readyTime 40e-6}} {
+proc pg_case {path rise fall {format binary} {readyTime 60e-6}} {
     set step 10e-9
     set time {}
     set vout {}
@@ -169,7 +169,7 @@ startup_case [file join $folder startup_no_pg.raw] 180 1.0 binary 1.0
 startup_case [file join $folder startup_early_pg.raw] 180 0.5e-6
 pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
-pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 80e-6
+pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
 noload_case [file join $folder noload_early.raw] 4e-6
