@@ -112,12 +112,120 @@ The pad pull-up was first too slow, then too weak
    it sources 0.3 to 1.0 uA at vout = 0.88 V over the corners, where the
    charge delay and the supply drop on the bench's 100 kohm source balance.
 
-The comparator is too slow at slow_cold (not fixed)
-   Its tail current comes from the native zero-VGS reference, which falls
-   about 20 times from fast_hot to slow_cold. On the 0.01 V/us ramp at
-   slow_cold pg rises at 0.966 V and does not fall before 0.70 V. The fix,
-   a bias that does not follow the native device's current, is left to the
-   corner work and listed in signoff/pending.
+The comparator bias followed the native current
+   The tail current came from the native zero-VGS reference, which falls
+   about 20 times from fast_hot to slow_cold, so at slow_cold pg rose at
+   0.966 V on the 0.01 V/us ramp and did not fall before 0.70 V. The
+   reference now also sinks a resistor-defined bias, (vdd - VGS)/5.9 Mohm
+   mirrored down by four, which moves about 1.5 times over the corners. On
+   the pg bench with 30 samples pg now rises at 0.838 to 0.880 V (tt), 0.846
+   to 0.892 V (slow_cold) and 0.830 to 0.866 V (fast_hot).
+
+A 23 Mohm bias string settled in about 10 us
+   The substrate capacitance of a long poly string charges through the string
+   itself, so after a fast vdd step the bias current reached three quarters of
+   its value only after about 10 us at slow_cold (scratch transient of the
+   string and its diode). The string now runs at four times the bias current
+   with a quarter of the resistance and settles in about 3 us. Note that the
+   simulated strings settle several times more slowly with the m=1 that the
+   kit's resistor symbol writes than without it, and the design is sized to
+   the netlist as written.
+
+Narrow PMOS devices did not mirror in proportion
+   A W = 5 um copy of a W = 1 um PMOS diode carried 2.1 times, not 5 times,
+   its current at tt, and a W = 25 um device with 25 fingers 6.8 times. Every
+   PMOS mirror now repeats one unit (W = 1 um, L = 2 um) with mult.
+
+The divider still lagged after the fast step to 0.7 V
+   With the 10 x 10 um speed-up capacitor, tap 8 sat 7 mV low at 20 us on
+   the pg bench at slow_cold, which is 22 mV at vout. A 15 x 15 um capacitor
+   (to tap 18 of the new 49-unit string) leaves 1.6 mV or less at the tap
+   from 17 us on over the corners (scratch transient of the string).
+
+Small mirrors gave too much offset
+   With a 2 um2 LVT mirror the rising threshold spread with 23 mV sigma at
+   vout over 12 samples at tt. A regular-Vt mirror matches twice as well but
+   its VGS at fast_hot (0.44 V) left the input pair without drain voltage.
+   The pair is now 16/2 um and the LVT mirror 4/8 um, and the spread is
+   about 10 mV sigma over 30 samples at each corner.
+
+A mirrored pad pull-up moved the rising threshold
+   The rise is read where the slow pad crosses half of vout, so it depends on
+   the pull-up current against the droop that current causes on the bench's
+   100 kohm source. A PMOS mirror pull-up gave 0.41 to 0.79 uA over the
+   corners and moved the reading by up to 60 mV either way. A 0.9 Mohm poly
+   resistor, in place of the L = 3 um PMOS, charges the pad at a rate that
+   follows only the poly corner.
+
+Hysteresis below the pull-up droop chattered
+   With taps 8 and 9 of 25 (97 mV) and a pull-up of about 0.7 uA, vout
+   drooped by about 50 mV at fast_hot when pg rose, and the comparator
+   flipped back during the tap change. The taps are now 16 and 19 of 49,
+   which gives about 150 mV. On the weak-supply case of the pg bench
+   (200 kohm, 1 uA load) pg rises once at every corner.
+
+The comparator decided at low supply
+   At slow_cold the input pair needs about 0.8 V for its full tail current.
+   A replica of the tail and of one input device at vref (room) now holds pg
+   low while the replica carries less than half of its tail current. At
+   slow_cold pg falls at 0.69 to 0.76 V over 30 samples, and earlier sizes
+   fell as low as 0.60 V, so the pg bench now ramps down to 0.5 V.
+
+ready was a level trip fooled by overshoot
+   The first ready waited a fixed time after vref crossed a level, so it
+   released pg during the overshoot of vref. ready now needs three things:
+   vref within about 5 % below its settled value (detector MN2 against one
+   stack B current), vdd about one PMOS VSG above vref (supply detector), and
+   then a delay that scales with the stack B current. On the pg bench the
+   reference is within 1.62 % of its settled value when ready rises, over 30
+   samples at each corner.
+
+The detector node moved too slowly at nA
+   With the detector's few nA charging its node through the full supply
+   swing, ready came about 14 us after the step at slow_cold. A diode clamps
+   the detector node near one VGS and two copies of the clamp current clear
+   the delay, so the node only swings about 0.1 V.
+
+A capacitive power-up reset held ready low for ever
+   A capacitor from vdd into a diode cleared the delay node while vdd rose.
+   In the whole converter the pump ripple on vout kept that current flowing,
+   and ready never rose at slow_cold (startup, slow_cold, 200 mV, scratch
+   variant). A 3 x 3 um capacitor on the delay node now keeps it low while
+   vdd ramps, before the detector has current.
+
+ready rose at 0.63 V with vref 4 % low
+   On the pg bench at tt the stack B current, which the detector compares
+   against, still collapses near 0.63 V. The supply detector MP9 now clears
+   the delay below about 0.58 V at tt and 0.75 V at slow_cold.
+
+The start-up follower overshot vref
+   The follower that charged vref pushed it about 10 % above its settled
+   value at slow_cold before the detector turned it off. It is removed. The
+   native stacks conduct at zero VGS, so the reference has no zero-current
+   state, and every transient from 0 V brings vref up on the stack current.
+
+The comparator still takes 1 to 2.6 us to decide (not fixed)
+   On the 0.01 V/us ramp (scratch copy of the pg bench, nominal) the second
+   stage switches 1.8 us (tt), 2.6 us (slow_cold) and 1.1 us (fast_hot)
+   after the comparator input crosses vref, because the first stage has to
+   swing out of triode through the large mirror and pair. Smaller devices
+   were faster but gave 17 to 23 mV sigma at vout.
+
+The input pair couples vdd into vref (not fixed)
+   The wells of the 32 um2 input devices are on vdd, so a vdd ramp injects
+   current into vref through their gate-to-well capacitance. In the start-up
+   at tt and 200 mV vref sits 2.6 % high while vout still rises at about
+   0.15 V/us, and pgb falls there, so ref_start reads 3.87 %. Wells on the
+   tail remove that (0.09 % at tt), but the tail then kicks vref when the
+   comparator wakes up: main_pg falls to 0.83 V at slow_cold and the
+   reference error at ready rises to 6 % at tt on the pg bench. The fix, an
+   input stage that does not load vref with a large gate, is left open.
+
+The bias costs current
+   The resistor bias string draws about 100 nA at 1.0 V. The reference and
+   pgcomp together draw 0.31 uA at slow_cold, 0.41 uA at tt and 0.73 uA at
+   fast_hot at 1.0 V (operating point), against 0.15 uA in the current
+   budget. vout_1ua at fast_hot fell from 1.043 V to 1.026 V.
 
 Measurement
 -----------
