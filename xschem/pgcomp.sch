@@ -287,13 +287,13 @@ C {lab_pin.sym} -20 1800 0 0 {name=l165 lab=ibias}
 C {lab_pin.sym} 20 1770 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 20 1800 0 1 {name=l167 lab=vdd}
 T {Tail source, two units, so each input branch carries one bias current.} 50 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MP3 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MP3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 1 {name=l168 lab=left}
 C {lab_pin.sym} 380 1800 0 0 {name=l169 lab=sense}
 C {lab_pin.sym} 420 1770 0 1 {name=l170 lab=tail}
 C {lab_pin.sym} 420 1800 0 1 {name=l171 lab=vdd}
-T {Input pair, 32 um2 for about 1 mV of mismatch. The well is on vdd, so the tail does not couple into vref when the comparator wakes up.} 450 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MP4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Input pair, 16 um2. A larger gate matches better but couples more of a vdd ramp into vref through its well on vdd, and the well stays on vdd so that the tail does not kick vref when the comparator wakes up.} 450 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MP4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1830 0 1 {name=l172 lab=right}
 C {lab_pin.sym} 780 1800 0 0 {name=l173 lab=vin_ref}
 C {lab_pin.sym} 820 1770 0 1 {name=l174 lab=tail}
@@ -329,31 +329,31 @@ C {lab_pin.sym} 380 2000 0 0 {name=l193 lab=left}
 C {lab_pin.sym} 420 2030 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 420 2000 0 1 {name=l195 lab=vss}
 T {Second stage at the density of the mirror (W/L = 1/2 at one bias current), so it trips where the first stage balances.} 450 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=MP5 L=2 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=MP5 L=4 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2030 0 1 {name=l196 lab=rtail}
 C {lab_pin.sym} 780 2000 0 0 {name=l197 lab=ibias}
 C {lab_pin.sym} 820 1970 0 1 {name=l198 lab=vdd}
 C {lab_pin.sym} 820 2000 0 1 {name=l199 lab=vdd}
-T {Replica tail, two units like MP2.} 850 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2000 0 0 {name=MP6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Replica tail, two devices at the unit density (W/L = 1/2) with four times the unit area, so that room trips at a well-defined fraction.} 850 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2000 0 0 {name=MP6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2030 0 1 {name=l200 lab=rdrain}
 C {lab_pin.sym} 1180 2000 0 0 {name=l201 lab=vin_ref}
 C {lab_pin.sym} 1220 1970 0 1 {name=l202 lab=rtail}
 C {lab_pin.sym} 1220 2000 0 1 {name=l203 lab=vdd}
 T {Replica input device at vref, with the W/L of the pair.} 1250 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2000 0 0 {name=MN5 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2000 0 0 {name=MN5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l204 lab=rdrain}
 C {lab_pin.sym} 1580 2000 0 0 {name=l205 lab=rdrain}
 C {lab_pin.sym} 1620 2030 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1620 2000 0 1 {name=l207 lab=vss}
-T {Replica load diode.} 1650 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2000 0 0 {name=MN6 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Replica load diode, 8 um2 for matching with MN6.} 1650 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2000 0 0 {name=MN6 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1970 0 1 {name=l208 lab=roomb}
 C {lab_pin.sym} 1980 2000 0 0 {name=l209 lab=rdrain}
 C {lab_pin.sym} 2020 2030 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 2020 2000 0 1 {name=l211 lab=vss}
 T {Copies the replica current.} 2050 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MP17 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MP17 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l212 lab=roomb}
 C {lab_pin.sym} -20 2200 0 0 {name=l213 lab=ibias}
 C {lab_pin.sym} 20 2170 0 1 {name=l214 lab=vdd}
@@ -376,63 +376,75 @@ C {lab_pin.sym} 1220 2230 0 1 {name=l224 lab=pgb}
 C {lab_pin.sym} 1180 2200 0 0 {name=l225 lab=above}
 C {lab_pin.sym} 1220 2170 0 1 {name=l226 lab=vdd}
 C {lab_pin.sym} 1220 2200 0 1 {name=l227 lab=vdd}
-T {NAND of above, ready and room, minimum size.} 1250 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 1250 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MP13 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 2230 0 1 {name=l228 lab=pgb}
-C {lab_pin.sym} 1580 2200 0 0 {name=l229 lab=ready}
+C {lab_pin.sym} 1580 2200 0 0 {name=l229 lab=room}
 C {lab_pin.sym} 1620 2170 0 1 {name=l230 lab=vdd}
 C {lab_pin.sym} 1620 2200 0 1 {name=l231 lab=vdd}
-T {NAND of above, ready and room, minimum size.} 1650 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MP13 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 1650 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 2230 0 1 {name=l232 lab=pgb}
-C {lab_pin.sym} 1980 2200 0 0 {name=l233 lab=room}
-C {lab_pin.sym} 2020 2170 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 1980 2200 0 0 {name=l233 lab=ready}
+C {lab_pin.sym} 2020 2170 0 1 {name=l234 lab=held}
 C {lab_pin.sym} 2020 2200 0 1 {name=l235 lab=vdd}
-T {NAND of above, ready and room, minimum size.} 2050 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l236 lab=pgb}
-C {lab_pin.sym} -20 2400 0 0 {name=l237 lab=above}
-C {lab_pin.sym} 20 2430 0 1 {name=l238 lab=stack}
-C {lab_pin.sym} 20 2400 0 1 {name=l239 lab=vss}
-T {NAND of above, ready and room, minimum size.} 50 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MN9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 1 {name=l240 lab=stack}
-C {lab_pin.sym} 380 2400 0 0 {name=l241 lab=ready}
-C {lab_pin.sym} 420 2430 0 1 {name=l242 lab=stack2}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 2050 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MP19 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l236 lab=held}
+C {lab_pin.sym} -20 2400 0 0 {name=l237 lab=pgi}
+C {lab_pin.sym} 20 2370 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 20 2400 0 1 {name=l239 lab=vdd}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 50 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l240 lab=pgb}
+C {lab_pin.sym} 380 2400 0 0 {name=l241 lab=above}
+C {lab_pin.sym} 420 2430 0 1 {name=l242 lab=stack}
 C {lab_pin.sym} 420 2400 0 1 {name=l243 lab=vss}
-T {NAND of above, ready and room, minimum size.} 450 2340 0 0 0.2 0.2 {}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 450 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MN13 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 1 {name=l244 lab=stack2}
+C {lab_pin.sym} 820 2370 0 1 {name=l244 lab=stack}
 C {lab_pin.sym} 780 2400 0 0 {name=l245 lab=room}
-C {lab_pin.sym} 820 2430 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 820 2430 0 1 {name=l246 lab=stack2}
 C {lab_pin.sym} 820 2400 0 1 {name=l247 lab=vss}
-T {NAND of above, ready and room, minimum size.} 850 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MP10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 2430 0 1 {name=l248 lab=pgi}
-C {lab_pin.sym} 1180 2400 0 0 {name=l249 lab=pgb}
-C {lab_pin.sym} 1220 2370 0 1 {name=l250 lab=vdd}
-C {lab_pin.sym} 1220 2400 0 1 {name=l251 lab=vdd}
-T {Inverter for the tap select, minimum size.} 1250 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2400 0 0 {name=MN10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 1 {name=l252 lab=pgi}
-C {lab_pin.sym} 1580 2400 0 0 {name=l253 lab=pgb}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 850 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=MN9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l248 lab=stack2}
+C {lab_pin.sym} 1180 2400 0 0 {name=l249 lab=ready}
+C {lab_pin.sym} 1220 2430 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l251 lab=vss}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 1250 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2400 0 0 {name=MN19 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l252 lab=stack2}
+C {lab_pin.sym} 1580 2400 0 0 {name=l253 lab=pgi}
 C {lab_pin.sym} 1620 2430 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 1620 2400 0 1 {name=l255 lab=vss}
-T {Inverter for the tap select, minimum size.} 1650 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MP11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2430 0 1 {name=l256 lab=pull}
+T {Gate for pgb, NOT(above AND room AND (ready OR pgi)), minimum size. ready is needed to raise pg but not to hold it, so the falling threshold stays with the comparator.} 1650 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MP10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2430 0 1 {name=l256 lab=pgi}
 C {lab_pin.sym} 1980 2400 0 0 {name=l257 lab=pgb}
 C {lab_pin.sym} 2020 2370 0 1 {name=l258 lab=vdd}
 C {lab_pin.sym} 2020 2400 0 1 {name=l259 lab=vdd}
-T {Pad pull-up switch.} 2050 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2600 0 0 {name=RPU W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2570 0 1 {name=l260 lab=pg}
-C {lab_pin.sym} 0 2630 0 1 {name=l261 lab=pull}
-C {lab_pin.sym} -20 2600 0 0 {name=l262 lab=vss}
-T {Pad pull-up resistor, about 0.9 Mohm. It charges the 6 pF pad at a rate that hardly moves over the corners, so the delay of the pin and the droop it causes on the pg bench stay balanced. Its peak current, 1 uA at 0.9 V, gives 100 mV of droop through 100 kohm, below the 150 mV hysteresis.} 50 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MN11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2570 0 1 {name=l263 lab=pg}
-C {lab_pin.sym} 380 2600 0 0 {name=l264 lab=pgb}
-C {lab_pin.sym} 420 2630 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 420 2600 0 1 {name=l266 lab=vss}
-T {Pad pull-down, far stronger than the pull-up, holds pg low while ready is low.} 450 2540 0 0 0.2 0.2 {}
+T {Inverter for the tap select, minimum size.} 2050 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MN10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l260 lab=pgi}
+C {lab_pin.sym} -20 2600 0 0 {name=l261 lab=pgb}
+C {lab_pin.sym} 20 2630 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l263 lab=vss}
+T {Inverter for the tap select, minimum size.} 50 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2600 0 0 {name=MP11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2630 0 1 {name=l264 lab=pull}
+C {lab_pin.sym} 380 2600 0 0 {name=l265 lab=pgb}
+C {lab_pin.sym} 420 2570 0 1 {name=l266 lab=vdd}
+C {lab_pin.sym} 420 2600 0 1 {name=l267 lab=vdd}
+T {Pad pull-up switch.} 450 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2600 0 0 {name=RPU W=0.35 L=850 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2570 0 1 {name=l268 lab=pg}
+C {lab_pin.sym} 800 2630 0 1 {name=l269 lab=pull}
+C {lab_pin.sym} 780 2600 0 0 {name=l270 lab=vss}
+T {Pad pull-up resistor, about 0.85 Mohm. It charges the 6 pF pad at a rate that hardly moves over the corners, so the delay of the pin and the droop it causes on the pg bench stay balanced. Its peak current, about 1 uA at 0.87 V, gives about 100 mV of droop through 100 kohm, below the 150 mV hysteresis.} 850 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MN11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l271 lab=pg}
+C {lab_pin.sym} 1180 2600 0 0 {name=l272 lab=pgb}
+C {lab_pin.sym} 1220 2630 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 1220 2600 0 1 {name=l274 lab=vss}
+T {Pad pull-down, far stronger than the pull-up, holds pg low while ready is low.} 1250 2540 0 0 0.2 0.2 {}
