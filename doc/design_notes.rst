@@ -118,8 +118,8 @@ The comparator bias followed the native current
    0.966 V on the 0.01 V/us ramp and did not fall before 0.70 V. The
    reference now also sinks a resistor-defined bias, (vdd - VGS)/5.9 Mohm
    mirrored down by four, which moves about 1.5 times over the corners. On
-   the pg bench with 30 samples pg now rises at 0.838 to 0.880 V (tt), 0.846
-   to 0.892 V (slow_cold) and 0.830 to 0.866 V (fast_hot).
+   the pg bench with 30 samples pg now rises at 0.833 to 0.881 V (tt), 0.856
+   to 0.894 V (slow_cold) and 0.820 to 0.868 V (fast_hot).
 
 A 23 Mohm bias string settled in about 10 us
    The substrate capacitance of a long poly string charges through the string
@@ -134,7 +134,8 @@ A 23 Mohm bias string settled in about 10 us
 Narrow PMOS devices did not mirror in proportion
    A W = 5 um copy of a W = 1 um PMOS diode carried 2.1 times, not 5 times,
    its current at tt, and a W = 25 um device with 25 fingers 6.8 times. Every
-   PMOS mirror now repeats one unit (W = 1 um, L = 2 um) with mult.
+   PMOS mirror on the bias now repeats one unit (W = 1 um, L = 2 um) with
+   mult, or keeps its W/L at four times the area.
 
 The divider still lagged after the fast step to 0.7 V
    With the 10 x 10 um speed-up capacitor, tap 8 sat 7 mV low at 20 us on
@@ -146,14 +147,14 @@ Small mirrors gave too much offset
    With a 2 um2 LVT mirror the rising threshold spread with 23 mV sigma at
    vout over 12 samples at tt. A regular-Vt mirror matches twice as well but
    its VGS at fast_hot (0.44 V) left the input pair without drain voltage.
-   The pair is now 16/2 um and the LVT mirror 4/8 um, and the spread is
-   about 10 mV sigma over 30 samples at each corner.
+   The mirror is now LVT at 4/8 um, and with the 8/2 um pair the rise
+   spreads with 9 to 13 mV sigma over 30 samples.
 
 A mirrored pad pull-up moved the rising threshold
    The rise is read where the slow pad crosses half of vout, so it depends on
    the pull-up current against the droop that current causes on the bench's
    100 kohm source. A PMOS mirror pull-up gave 0.41 to 0.79 uA over the
-   corners and moved the reading by up to 60 mV either way. A 0.9 Mohm poly
+   corners and moved the reading by up to 60 mV either way. A 0.85 Mohm poly
    resistor, in place of the L = 3 um PMOS, charges the pad at a rate that
    follows only the poly corner.
 
@@ -168,17 +169,17 @@ The comparator decided at low supply
    At slow_cold the input pair needs about 0.8 V for its full tail current.
    A replica of the tail and of one input device at vref (room) now holds pg
    low while the replica carries less than half of its tail current. At
-   slow_cold pg falls at 0.69 to 0.76 V over 30 samples, and earlier sizes
-   fell as low as 0.60 V, so the pg bench now ramps down to 0.5 V.
+   slow_cold pg falls at 0.61 to 0.71 V over 30 samples, so the pg bench now
+   ramps down to 0.5 V.
 
 ready was a level trip fooled by overshoot
    The first ready waited a fixed time after vref crossed a level, so it
-   released pg during the overshoot of vref. ready now needs three things:
-   vref within about 5 % below its settled value (detector MN2 against one
-   stack B current), vdd about one PMOS VSG above vref (supply detector), and
-   then a delay that scales with the stack B current. On the pg bench the
-   reference is within 1.62 % of its settled value when ready rises, over 30
-   samples at each corner.
+   released pg during the overshoot of vref. ready now needs vref within
+   about 5 % below its settled value (detector MN2 against one stack B
+   current), vdd high enough for the stacks (supply detector), and then a
+   delay that scales with the stack B current. On the pg bench the reference
+   is within 0.31 % (tt), 0.43 % (slow_cold) and 0.57 % (fast_hot) of its
+   settled value when ready rises, over 30 samples.
 
 The detector node moved too slowly at nA
    With the detector's few nA charging its node through the full supply
@@ -190,13 +191,23 @@ A capacitive power-up reset held ready low for ever
    A capacitor from vdd into a diode cleared the delay node while vdd rose.
    In the whole converter the pump ripple on vout kept that current flowing,
    and ready never rose at slow_cold (startup, slow_cold, 200 mV, scratch
-   variant). A 3 x 3 um capacitor on the delay node now keeps it low while
+   variant). A 2 x 2 um capacitor on the delay node now keeps it low while
    vdd ramps, before the detector has current.
 
-ready rose at 0.63 V with vref 4 % low
-   On the pg bench at tt the stack B current, which the detector compares
-   against, still collapses near 0.63 V. The supply detector MP9 now clears
-   the delay below about 0.58 V at tt and 0.75 V at slow_cold.
+ready rose early on the low plateau of the pg bench
+   On the pg bench vout sits near 0.7 V for microseconds. At tt the stack B
+   current, which the detector compares against, collapses near 0.63 V, and
+   in some samples ready rose at 0.60 V with vref 14 % low, while the bias
+   string that loads the supply detector was still charging. The supply
+   detector MP9 now trips at about 0.67 V (tt) and 0.82 V (slow_cold), and a
+   copy of the bias string current in series with the delay current (MP15)
+   holds the delay until the string has settled.
+
+ready set the falling threshold
+   With the supply detector at 0.82 V at slow_cold, pg would fall there
+   whenever ready dropped. The pgb gate now needs ready only to raise pg
+   (pgb = NOT(above AND room AND (ready OR pgi))), so the falling threshold
+   stays with the comparator.
 
 The start-up follower overshot vref
    The follower that charged vref pushed it about 10 % above its settled
@@ -204,28 +215,29 @@ The start-up follower overshot vref
    native stacks conduct at zero VGS, so the reference has no zero-current
    state, and every transient from 0 V brings vref up on the stack current.
 
-The comparator still takes 1 to 2.6 us to decide (not fixed)
-   On the 0.01 V/us ramp (scratch copy of the pg bench, nominal) the second
-   stage switches 1.8 us (tt), 2.6 us (slow_cold) and 1.1 us (fast_hot)
-   after the comparator input crosses vref, because the first stage has to
-   swing out of triode through the large mirror and pair. Smaller devices
-   were faster but gave 17 to 23 mV sigma at vout.
+The input pair coupled vdd into vref
+   The wells of the input devices are on vdd, so a vdd ramp injects current
+   into vref through their gate-to-well capacitance. With a 32 um2 pair vref
+   sat 2.6 % high in the start-up at tt while vout still rose at about
+   0.15 V/us, and ref_start read 3.87 %. Wells on the tail removed that
+   (0.09 %), but the tail then kicked vref when the comparator woke up, and
+   main_pg fell to 0.83 V at slow_cold. The pair is now 16 um2 with its
+   wells on vdd, and ref_start reads 1.22 % (tt), 1.22 % (slow_cold) and
+   0.23 % (fast_hot). The margin at tt depends on the ready delay: with the
+   delay capacitor at 1.8 x 1.8 um instead of 2 x 2 um it read 2.19 %.
 
-The input pair couples vdd into vref (not fixed)
-   The wells of the 32 um2 input devices are on vdd, so a vdd ramp injects
-   current into vref through their gate-to-well capacitance. In the start-up
-   at tt and 200 mV vref sits 2.6 % high while vout still rises at about
-   0.15 V/us, and pgb falls there, so ref_start reads 3.87 %. Wells on the
-   tail remove that (0.09 % at tt), but the tail then kicks vref when the
-   comparator wakes up: main_pg falls to 0.83 V at slow_cold and the
-   reference error at ready rises to 6 % at tt on the pg bench. The fix, an
-   input stage that does not load vref with a large gate, is left open.
+The comparator still takes 1.2 to 2.6 us to decide (not fixed)
+   On the 0.01 V/us ramp (scratch copy of the pg bench, nominal) the second
+   stage switches 1.8 us (tt), 2.6 us (slow_cold) and 1.2 us (fast_hot)
+   after the comparator input crosses vref, because the first stage has to
+   swing out of triode through the large mirror. Smaller devices were faster
+   but gave 17 to 23 mV sigma at vout.
 
 The bias costs current
    The resistor bias string draws about 100 nA at 1.0 V. The reference and
-   pgcomp together draw 0.31 uA at slow_cold, 0.41 uA at tt and 0.73 uA at
+   pgcomp together draw 0.31 uA at slow_cold, 0.39 uA at tt and 0.69 uA at
    fast_hot at 1.0 V (operating point), against 0.15 uA in the current
-   budget. vout_1ua at fast_hot fell from 1.043 V to 1.026 V.
+   budget. vout_1ua at fast_hot fell from 1.043 V to 1.028 V.
 
 Measurement
 -----------
