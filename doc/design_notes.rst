@@ -195,10 +195,10 @@ A capacitive power-up reset held ready low for ever
    vdd ramps, before the detector has current.
 
 ready rose early on the low plateau of the pg bench
-   On the pg bench vout sits near 0.7 V for microseconds. At tt the stack B
-   current, which the detector compares against, collapses near 0.63 V, and
-   in some samples ready rose at 0.60 V with vref 14 % low, while the bias
-   string that loads the supply detector was still charging. The supply
+   On the pg bench vout sits near 0.7 V for microseconds. At tt ready rose
+   at about 0.63 V with vref 4 % low, and in some samples at 0.60 V with
+   vref 14 % low, while the bias string that loads the supply detector was
+   still charging. The supply
    detector MP9 now trips at about 0.67 V (tt) and 0.82 V (slow_cold), and a
    copy of the bias string current in series with the delay current (MP15)
    holds the delay until the string has settled.
