@@ -431,12 +431,12 @@ C {lab_pin.sym} -20 2600 0 0 {name=l261 lab=pgb}
 C {lab_pin.sym} 20 2630 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=l263 lab=vss}
 T {Inverter for the tap select, minimum size.} 50 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2600 0 0 {name=MP11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2600 0 0 {name=MP11 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2630 0 1 {name=l264 lab=pull}
 C {lab_pin.sym} 380 2600 0 0 {name=l265 lab=pgb}
 C {lab_pin.sym} 420 2570 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} 420 2600 0 1 {name=l267 lab=vdd}
-T {Pad pull-up switch.} 450 2540 0 0 0.2 0.2 {}
+T {Pad pull-up switch. L = 2 um keeps its leakage at fs and 70 C near 1 nA, where L = 0.35 um leaked 0.18 uA and held pg at 0.2 V with vout at 0.5 V.} 450 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 2600 0 0 {name=RPU W=0.35 L=850 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 2570 0 1 {name=l268 lab=pg}
 C {lab_pin.sym} 800 2630 0 1 {name=l269 lab=pull}
