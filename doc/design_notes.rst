@@ -118,8 +118,8 @@ The comparator bias followed the native current
    0.966 V on the 0.01 V/us ramp and did not fall before 0.70 V. The
    reference now also sinks a resistor-defined bias, (vdd - VGS)/5.9 Mohm
    mirrored down by four, which moves about 1.5 times over the corners. On
-   the pg bench with 30 samples pg now rises at 0.833 to 0.881 V (tt), 0.856
-   to 0.894 V (slow_cold) and 0.820 to 0.868 V (fast_hot).
+   the pg bench with 30 samples pg now rises at 0.842 to 0.888 V (tt), 0.868
+   to 0.904 V (slow_cold) and 0.818 to 0.866 V (fast_hot).
 
 A 23 Mohm bias string settled in about 10 us
    The substrate capacitance of a long poly string charges through the string
@@ -178,7 +178,7 @@ ready was a level trip fooled by overshoot
    about 5 % below its settled value (detector MN2 against one stack B
    current), vdd high enough for the stacks (supply detector), and then a
    delay that scales with the stack B current. On the pg bench the reference
-   is within 0.31 % (tt), 0.43 % (slow_cold) and 0.57 % (fast_hot) of its
+   is within 0.30 % (tt), 0.41 % (slow_cold) and 0.51 % (fast_hot) of its
    settled value when ready rises, over 30 samples.
 
 The detector node moved too slowly at nA
@@ -222,9 +222,17 @@ The input pair coupled vdd into vref
    0.15 V/us, and ref_start read 3.87 %. Wells on the tail removed that
    (0.09 %), but the tail then kicked vref when the comparator woke up, and
    main_pg fell to 0.83 V at slow_cold. The pair is now 16 um2 with its
-   wells on vdd, and ref_start reads 1.22 % (tt), 1.22 % (slow_cold) and
-   0.23 % (fast_hot). The margin at tt depends on the ready delay: with the
-   delay capacitor at 1.8 x 1.8 um instead of 2 x 2 um it read 2.19 %.
+   wells on vdd, and ref_start reads 0.20 % (tt), 0.33 % (slow_cold) and
+   0.47 % (fast_hot). The margin at tt depends on the ready delay: before
+   the pad switch below was lengthened, a delay capacitor of 1.8 x 1.8 um
+   instead of 2 x 2 um gave 2.19 % at tt.
+
+The pad switch leaked at fs and 70 C
+   At 150 mV and fs, 70 C (scratch copy of the startup bench, nominal R and
+   C) vout settled at 0.51 V and pg sat at 0.2 V, high for 12 us below
+   0.80 V, with pgb high. The L = 0.35 um LVT pull-up switch leaked 0.18 uA
+   at VSG = 0. At L = 2 um it leaks about 1.4 nA, and pg stays at 0 V there
+   (vout 0.62 V). At 200 mV the same crossing gives one pg edge at 1.06 V.
 
 The comparator still takes 1.2 to 2.6 us to decide (not fixed)
    On the 0.01 V/us ramp (scratch copy of the pg bench, nominal) the second
@@ -237,7 +245,8 @@ The bias costs current
    The resistor bias string draws about 100 nA at 1.0 V. The reference and
    pgcomp together draw 0.31 uA at slow_cold, 0.39 uA at tt and 0.69 uA at
    fast_hot at 1.0 V (operating point), against 0.15 uA in the current
-   budget. vout_1ua at fast_hot fell from 1.043 V to 1.028 V.
+   budget. vout_1ua at fast_hot fell from 1.043 V to 1.028 V, and main_pg
+   at slow_cold reads 0.913 V.
 
 Measurement
 -----------
