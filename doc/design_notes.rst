@@ -234,6 +234,16 @@ The pad switch leaked at fs and 70 C
    at VSG = 0. At L = 2 um it leaks about 1.4 nA, and pg stays at 0 V there
    (vout 0.62 V). At 200 mV the same crossing gives one pg edge at 1.06 V.
 
+pg rises on a drooping output at 150 mV (not fixed)
+   At fast_hot and 150 mV (startup, 60 us) vout reaches the rising
+   threshold, the pad pull-up then draws up to about 1 uA from the weak
+   pump, and vout droops to 0.74 V, above the falling threshold of about
+   0.70 V. pg keeps charging slowly, is above half of vout for 0.9 us while
+   vout is below 0.80 V, and its pad crossing reads 0.731 V. At tt and
+   slow_cold vout settles below the threshold (0.84 V and 0.63 V) and pg
+   stays low. A weaker pull-up would move this case, but main_pg at
+   slow_cold has only 1.4 % margin. This was not tried.
+
 The comparator still takes 1.2 to 2.6 us to decide (not fixed)
    On the 0.01 V/us ramp (scratch copy of the pg bench, nominal) the second
    stage switches 1.8 us (tt), 2.6 us (slow_cold) and 1.2 us (fast_hot)
