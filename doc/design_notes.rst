@@ -294,6 +294,21 @@ The bias costs current
    budget. vout_1ua at fast_hot fell from 1.043 V to 1.028 V, and main_pg
    at slow_cold reads 0.913 V.
 
+Charging the pin droops the output below 0.80 V at 150 mV (not fixed)
+   With the new clamp and the drawn core, the output settles at about 0.85 V
+   from 150 mV at tt, within tens of mV of the rising threshold, and at
+   1.03 V at fast_hot only after tens of us. Once the comparator trips, the
+   pull-up charges the 6 pF pin from the 5 pF output faster than the pump
+   can follow, the output droops below 0.80 V, and the hysteresis holds pg
+   high. ``signoff run signoff/copstart.toml`` gave pg high for 1.68 us
+   (tt) and 5.36 us (fast_hot) with the output below 0.80 V. A weaker
+   pull-up resistor was tried in scratch start-up runs on the same netlists
+   (0.85 Mohm gave 13.4 us at tt and 4.8 us at fast_hot there, the droop
+   being that sensitive): 1.7 Mohm gave 10.2 us and 0 us, 2.5 Mohm 4.7 us and
+   0 us, but pg at the end of the 200 mV start-up at slow_cold fell to
+   0.72 V and 0.54 V against the 0.9 V of main_pg. The pull-up stays at
+   0.85 Mohm and the row pg_early is listed in signoff/pending.
+
 Measurement
 -----------
 
@@ -316,6 +331,14 @@ pg was counted high before vout existed
    noise on a 12 mV vout gave a pg rise at 0 V. pg is now taken as low while
    vout is below 0.1 V, where no logic level exists, and an edge needs a
    positive supply.
+
+pg read as rising at 0 V when the output wandered about zero
+   At 100 mV the output stays within a few mV of zero. pg was already held
+   low below 0.1 V, but the rise was still found where pg crossed half the
+   output, and an output going from +1 mV to -1 mV crossed its own half
+   with pg. pg_rise_v read 0 V, and the reference error that follows it
+   failed the whole run, so the stretch row start_100mv had no figure. The
+   half-output level is now taken from the output floored at 0.1 V.
 
 Ring layout
 -----------
@@ -398,7 +421,7 @@ Adjacent gate buses coupled antiphase gates
    buses are now ordered g1, g3, g2, g4, so that gates of one phase lie side
    by side, and that start-up runs at 182 degrees.
 
-The drawn clamp lets vout overshoot at ss, 0 C and 250 mV (not fixed)
+The first drawn clamp let vout overshoot at ss, 0 C and 250 mV
    The tap follows a fast rise of vout only through the gate capacitances of
    the chain and the shunt's overlap. The drawn mid and tap nets add about
    3.0 fF and 2.1 fF to vss and 1.7 fF between them, which weakens that

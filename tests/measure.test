@@ -68,6 +68,11 @@ test startup-7 {a raw file without the driver input pgb fails} -body {
     list [expr {$code != 0}] [dict size $figures]
 } -result {1 0}
 
+test startup-8 {an output wandering about zero gives no power-good rise} -body {
+    lassign [measure startup startup_dead.raw] code figures
+    list $code [dict exists $figures pg_rise_v] [dict exists $figures vref_err_pct] [dict get $figures pg_edges]
+} -result {0 0 0 0}
+
 # POWER-GOOD
 test pg-1 {rising and falling thresholds are not swapped} -body {
     lassign [measure pg pg_ramp.raw] code figures

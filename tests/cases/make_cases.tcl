@@ -65,6 +65,22 @@ proc startup_case {path phase {pgTime 5e-6} {format binary} {pgbTime 4e-6}} {
         [list $time $vout $vin $iin $iload $pg $vref $pgb $g1 $g2] $format
 }
 
+# DEAD START: the output wanders a few mV about zero and pg stays low, as at 100 mV
+proc dead_case {path} {
+    set pi 3.141592653589793
+    set stop 20e-6
+    set step 1e-9
+    set time [samples $stop $step {set t}]
+    set vout [samples $stop $step [list expr "0.012 * sin(2 * $pi * \$t / 3e-6)"]]
+    set flat [samples $stop $step {expr {0.0}}]
+    set vin [samples $stop $step {expr {0.1}}]
+    set iin [samples $stop $step {expr {100e-6}}]
+    set g1 [samples $stop $step [list expr "0.1 + 0.2 * sin(2 * $pi * 20e6 * \$t)"]]
+    set g2 [samples $stop $step [list expr "0.1 - 0.2 * sin(2 * $pi * 20e6 * \$t)"]]
+    write_raw $path {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(vref) v(pgb) v(g1) v(g2)} \
+        [list $time $vout $vin $iin $flat $flat $flat $vout $g1 $g2]
+}
+
 # PG RAMP: 0.01 V/us up to 1.05 V, hold 5 us, down to 0.7 V; pg follows vout
 # above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
 # (1 - exp(-t/20us)) and ready rising to vout at readyTime
@@ -178,6 +194,7 @@ startup_case [file join $folder startup_quadrature.raw] 90 5e-6 ascii
 startup_case [file join $folder startup_leading.raw] 270
 startup_case [file join $folder startup_no_pg.raw] 180 1.0 binary 1.0
 startup_case [file join $folder startup_early_pg.raw] 180 0.5e-6
+dead_case [file join $folder startup_dead.raw]
 pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
 pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
