@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand
-calculation against the thesis equations and the kit's model cards, and
-again for the three cases at the end of the table. Each finding has a test
-or run that covers it. Results are from ``make test`` (``signoff run
-signoff/copstart.toml``) on the schematic netlists unless the entry names
+calculation against the thesis equations and the kit's model cards, again
+for the three S cases, and once more after the first cut (the C cases,
+found in runs of the first cut at its corners and at six crossings). Each
+finding has a test or run that covers it. Results are from ``make test``
+(``signoff run`` on signoff/copstart.toml, signoff/core.toml and
+signoff/crossings.toml) with esro, pump and clamp extracted from their
+layouts and the reference and pgcomp as schematics, unless the entry names
 another run. The worst value over the corners that the row covers is given.
 
 .. list-table::
@@ -25,8 +28,9 @@ another run. The worst value over the corners that the row covers is given.
      - Each diode sits in its own p-well tied to its anode, in a deep
        n-well on vout.
      - pump bench, row pump_stage (smallest middle-stage step at 0.4 V
-       sine gates and 1.17 uA): 0.280 V at slow_cold (0.280 to 0.354 V), met. startup, row vout_1ua:
-       1.043 V at fast_hot (1.043 to 1.206 V), met.
+       sine gates and 1.17 uA): 0.281 V at slow_cold (0.281 to 0.357 V),
+       met, extracted. startup, row vout_1ua: 1.388 V at slow_cold (1.388
+       to 1.451 V), met. The p-well ties are checked by LVS of the pump.
    * - R2
      - ESRO at L = 0.5 um, where nfet_03v3_nvt has Vth near -0.19 V and
        four stages take 200 uW before they oscillate.
@@ -34,10 +38,10 @@ another run. The worst value over the corners that the row covers is given.
      - L = 0.9 um with 2 um fingers. W was sized from the rise time at
        slow_cold instead of the 30 uA allocation, which gave too little
        swing (see the design notes).
-     - startup at tt, row pin_60uw: 59.10 uW, met. A stage stands at
-       171 uA with its gate and drain held at the input (esro bench,
-       ``signoff sim signoff/copstart.toml esro --corner tt``). Settled in
-       the start-up run at tt, the input draws 299 uA, about 74 uA a stage.
+     - startup at tt, row pin_60uw: 57.25 uW, met (4.6 % margin, see
+       C9). esro bench in signoff/core.toml, row esro_standing: a drawn
+       stage stands at 168.0 uA at tt with its gate and drain held at the
+       input, met against 190 uA (the schematic's 172 uA plus 10 %).
    * - R3
      - Mode selection of the even ring: quadrature and an in-phase mode
        near 100 MHz compete with the antiphase mode.
@@ -45,15 +49,16 @@ another run. The worst value over the corners that the row covers is given.
      - Saturated devices, resistors d1-d3 and d2-d4, a capacitor-coupled
        star with one resistor to vss (case S1), and an inductor model whose
        Q peaks at 8 at the wanted frequency.
-     - startup at every corner, row antiphase: 180.7 to 182.7 degrees, met. The
-       start-up crossing at ff, 70 C and 150 mV has not been run yet and is
-       listed in signoff/pending.
+     - startup at every corner, row antiphase: 182.0 to 183.7 degrees at
+       150, 200 and 250 mV, met. The start-up crossing at ff, 70 C and
+       150 mV: 180.6 to 183.0 degrees (doc/crossings.rst, schematic).
+       See also C1 and C2.
    * - R4
      - Five LVT diodes give only 0.2 to 0.7 V at slow_cold and 1.17 uA.
      - blocks vout_1ua, rise_4us, main_pg at slow_cold
      - Nine diodes and eight capacitors, two per gate in turn.
      - startup at slow_cold, rows vout_1ua and start_150mv:
-       1.206 V at 200 mV and 0.558 V at 150 mV, met.
+       1.388 V at 200 mV and 0.659 V at 150 mV, met.
    * - R5
      - The common-mode input step leaves the antiphase mode to grow from
        round-off, and 1 pF pump capacitors are slow, so 0.9 V takes more
@@ -62,7 +67,8 @@ another run. The worst value over the corners that the row covers is given.
      - Equal kick capacitors from vin to g1 and g3, and 1.82 pF pump
        capacitors. The kick is smaller than planned (about 1 mV) but the
        antiphase mode grows to 90 % in 0.3 to 0.6 us.
-     - startup at every corner, row rise_4us: 3.46 us at slow_cold (2.75 to 3.46 us), met.
+     - startup at every corner, row rise_4us: 3.554 us at slow_cold
+       (2.48 to 3.55 us), met.
    * - R6
      - Power-good decides in about 0.7 us while vout passes the threshold
        at 0.5 to 2.5 V/us and the reference takes 2 to 3 us to settle, so
@@ -71,30 +77,30 @@ another run. The worst value over the corners that the row covers is given.
      - Thresholds are DC figures on a 0.01 V/us ramp. pg is held low until
        the reference reports ready. The start-up transient checks when pg
        rises.
-     - pg bench, rows pg_rise and pg_hyst (30 mismatch samples at tt):
-       0.878 to 0.902 V and 0.126 to 0.175 V, met. Rows pg_rise_corners
-       and pg_hyst_corners (the same figures, nominal, at every corner):
-       0.966 V at slow_cold, where pg does not fall before the ramp ends,
-       unmet and listed. startup at every corner, rows pg_start and
-       ref_start: 0.943 V at fast_hot (0.943 to 1.146 V) and 1.09 % at
-       slow_cold (0.03 to 1.09 %), met.
+     - pg bench, rows pg_rise and pg_hyst (30 mismatch samples at every
+       corner): 0.818 to 0.904 V and 0.130 to 0.278 V, met. startup at
+       every corner, rows pg_start and ref_start: 1.317 V at fast_hot
+       (1.317 to 1.364 V) and 1.549 % at fast_hot (1.347 to 1.549 %), met.
+       See C3 to C5.
    * - R7
      - Unloaded, the pump reaches 2.7 to 4.5 V at 250 mV, and a diode-stack
        clamp cannot both leak 20 nA at 1.0 V and hold 1.8 V.
      - overstress of the thin-oxide devices on vout
      - A shunt NMOS gated from a tap two PMOS thresholds below vout.
-     - noload at fast_hot, row vmax_1v8: 1.161 V, met. Crossing at ss, 0 C,
-       250 mV (``signoff sim signoff/copstart.toml noload --corner
-       slow_cold --at vdd=0.25``, ss with high R and C): 1.407 V. clamp
-       bench, rows clamp_leak and clamp_leak_cold: 26.5 nA at fast_hot and 0.51 nA at slow_cold, met.
+     - noload at every corner, row vmax_1v8: 1.568 V at tt (1.532 to
+       1.568 V), met. clamp bench, rows clamp_leak and clamp_leak_cold:
+       57.5 nA at fast_hot and 0.39 nA at slow_cold, met. The clamp was
+       redesigned for C6; see C6 and C7.
    * - R8
      - Start-up runs of 5 to 10 minutes, 90 pg runs and faults at every
        corner take CI over its 30 minute aim.
      - CI misses its aim
      - Budgets of 2 minutes a start-up run and 20 s a pg run. Faults aim
        at the pg bench.
-     - One start-up run takes 11 s (the sign-off deck of startup at tt, rerun alone with ngspice, 20 us of transient) on one thread. CI wall
-       time is printed by .ci/run: see the last line of each CI log.
+     - One start-up run of 20 us with the extracted core takes about 19 s
+       on one thread at tt, and 60 us at 150 mV about 50 s. One pg run
+       takes about 2 s. CI wall time is printed by .ci/run: see the last
+       line of each CI log.
    * - S1
      - The drain star meant to damp only the in-phase mode loads the
        antiphase and quadrature modes too, because the star sits at AC
@@ -104,7 +110,7 @@ another run. The worst value over the corners that the row covers is given.
        resistor from the star to vss, so only the in-phase mode drives
        current through the resistor.
      - startup at every corner, rows antiphase and start_150mv:
-       as for R3, and start_150mv 0.558 V at slow_cold, met.
+       as for R3, and start_150mv 0.659 V at slow_cold, met.
    * - S2
      - Every start-up bench steps vin and kicks the wanted mode, so a ring
        that starts in quadrature on a slowly warming generator is never
@@ -113,18 +119,122 @@ another run. The worst value over the corners that the row covers is given.
      - No design change was needed. A bench holds vin at 100 mV with the
        gates seeded in quadrature or in phase, then raises it to vdd over
        4 us, slowly enough that the kick capacitors add nothing.
-     - modestart at every corner, 150 and 200 mV, both seeds, row
-       antiphase_slow_start: 179.8 to 182.9 degrees over 12 runs, met.
+     - modestart at every corner, 150, 200 and 250 mV, both seeds, row
+       antiphase_slow_start: 180.7 to 183.9 degrees over 18 runs, met.
    * - S3
      - pg drives a pin with no load in the benches. Charging 5 pF of pad
        and receiver from the 5 pF on vout can pull vout below the falling
        threshold, so pg can chatter.
      - power-good can chatter in the product while the rows pass
      - pg is loaded with 1 pF of pad and 5 pF of receiver in both benches.
-       Its pull-up is a long-L PMOS that sources at most about 1.4 uA, so
-       vout stays above the falling threshold while pg rises.
+       Its pull-up is a switch and a 0.85 Mohm poly resistor, and the
+       hysteresis (130 to 280 mV) exceeds the droop that charging the pin
+       causes, so pg gives one edge.
      - startup at every corner, row pg_one_edge, and pg bench, row
        pg_ramp_one_edge (exactly one rising edge): one edge at every corner in both benches, met.
+   * - C1
+     - The ring leaves the wanted mode inside the input range: 265
+       degrees at 33 MHz at fast_hot and 250 mV, and 268 degrees at ff,
+       70 C with high R and C at 200 mV.
+     - vout_1ua, pin_60uw and the pump gain depend on the mode
+     - The quadrature resistors d1-d3 and d2-d4 were cut from 10 kohm to
+       about 2 kohm. They carry no current in the wanted mode.
+     - startup, row antiphase at 150, 200 and 250 mV at every corner:
+       182.0 to 183.7 degrees. modestart, row antiphase_slow_start (both seeds, three
+       inputs): 180.7 to 183.9 degrees. signoff/crossings.toml, row antiphase_high_rc at
+       ff_hot_high_rc: 180.8 to 186.6 degrees. All met, extracted core.
+   * - C2
+     - The inductor model's Q peaks at the wanted frequency and falls at
+       the quadrature frequency, where a real part's Q rises.
+     - the mode rows are judged with a tank that favours them
+     - spice/tank.spice takes series=1 for a tank with series loss only
+       (Q = 8 at 20 MHz, 13 at 33 MHz). The datasheet will state the
+       parts' Q limit near the quadrature frequency.
+     - rows antiphase_series_tank and antiphase_slow_start_series_tank
+       at fast_hot: 182.2 to 185.7 and 181.3 to 185.8 degrees. antiphase_high_rc with both tanks at
+       ff_hot_high_rc. All met, extracted core.
+   * - C3
+     - Power-good at the lowest input: at tt and 150 mV pg rises twice and
+       falls twice in 60 us, and at fs, 70 C it is high with the output at
+       0.53 to 0.72 V because ready releases a comparator with no
+       headroom.
+     - breaks the power-good row inside the input range
+     - A replica of the comparator's tail and input holds pg low until the
+       output can drive the comparator. The hysteresis (about 150 mV
+       nominal) exceeds the droop of charging the pin. A switch of L = 2 um
+       stops the pull-up leaking at fs, 70 C.
+     - startup at 150 mV, 60 us, every corner: row pg_one_edge_150mv, 0 or
+       1 edge, met. pg bench case weak = 1 (vout settling above the
+       threshold behind 200 kohm with 1 uA), row pg_weak_one_edge: one edge
+       at every corner, met. Row pg_early (pg high with the output under
+       0.80 V): 1.68 us at tt and 5.36 us at fast_hot at 150 mV, unmet and
+       listed; charging the 6 pF pin droops the 5 pF output below 0.80 V
+       there (doc/design_notes.rst).
+   * - C4
+     - ready is a level trip and a delay. At slow_cold the reference
+       overshoots by 15 %, and ref_start passed only because the slow
+       comparator decided late.
+     - ref_start fails once C5 is fixed
+     - ready needs vref within about 5 % below its settled value, a supply
+       high enough for the stacks, and then a delay that scales with the
+       reference current. vref_err_pct is read when the comparator's
+       driver input pgb falls, not when the pin crosses half the output.
+     - startup, row ref_start: 1.549 % at fast_hot, met. pg bench, row
+       ready_settled (30 samples at every corner): 0.027 to 0.51 %, met.
+       No self-biased source or analog loop was added (the bias is a
+       resistor into a diode), so no start-up or stability bench applies.
+   * - C5
+     - The comparator's tail follows the native zero-VGS current, which
+       spans 20 times over the corners, so its delay sets the thresholds
+       and at slow_cold pg never falls on the ramp.
+     - pg_rise and pg_hyst fail at slow_cold
+     - The comparator bias comes from a 5.9 Mohm poly string into a diode,
+       which varies about 1.5 times over the corners.
+     - pg bench, rows pg_rise and pg_hyst (30 samples at every corner):
+       0.818 to 0.904 V and 0.130 to 0.278 V, met. The delay is still 1.2
+       us (fast_hot) to 2.6 us (slow_cold), over the 1 us aimed for, and
+       on the ramp ten times slower the rising threshold reads 25 to 48 mV
+       lower (0.818 to 0.834 V, nominal, ``signoff sim
+       signoff/copstart.toml pg --corner C --at slow=1 --samples 0``), so
+       the thresholds are not static. Both are written in
+       doc/design_notes.rst. At the fs, 70 C crossing pg rises at 0.708 V
+       (row pg_rise_skew in signoff/crossings.toml, unmet and listed).
+   * - C6
+     - The clamp's tap is lifted by the output's fast rise and ripple and
+       keeps the lift, so the clamp sinks 2 uA at 1.17 V at tt.
+     - extraction would take the margin of vout_1ua at fast_hot
+     - A new clamp: one pfet diode over five native devices at zero VGS,
+       whose drift current pulls the tap back to its DC level, and a 1 um
+       shunt. Its knee sits at 1.40 to 1.43 V over the corners.
+     - clampramp bench (rippled ramp), rows clamp_onset and clamp_ripple:
+       1.403 V and 69.6 nA at fast_hot, met. startup, row vout_1ua:
+       1.388 V at slow_cold (1.388 to 1.451 V), met. The clamp's current
+       cannot be probed in the start-up transient of the extracted core,
+       so no row reads it there. At the fs, 70 C crossing the onset is
+       1.260 V (row clamp_onset_skew, unmet and listed).
+   * - C7
+     - vmax_1v8 was held only at fast_hot, where the clamp is strongest.
+     - hides overstress of the thin-oxide devices on vout
+     - vmax_1v8 is held at every corner, and at the crossing with the
+       highest output.
+     - noload, row vmax_1v8: 1.568 V at tt (1.532 to 1.568 V), met.
+       signoff/crossings.toml, row vmax_highest at sf, 0 C (the highest of
+       the seven crossings): 1.730 V, met.
+   * - C8
+     - The real-number model has no clamp and no reference or comparator
+       load.
+     - model_8pct fails at tt and fast_hot
+     - The model will carry the clamp's DC curve and the measured loads.
+     - Not built in this release: model_8pct, the model and its fault are
+       listed in signoff/pending.
+   * - C9
+     - Input power has 1.5 % margin at tt on the schematic.
+     - pin_60uw after extraction
+     - The relaxed clamp lowered the input power. The ring was not made
+       narrower, because rise_4us at slow_cold binds the device width.
+     - startup at tt, row pin_60uw: 57.25 uW, met with 4.6 % margin, not
+       the 10 % aimed for. The trade of width against rise time is in
+       doc/design_notes.rst, "Input power stays above 54 uW at tt".
 
 The reviewers also checked and found sound the 5 ohm source drop, the tank
 loss per stage, the antiphase start-up margin at slow_cold and 150 mV, the

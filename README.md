@@ -30,56 +30,108 @@ below the thin-oxide limit.
                                               pgcomp (divider, comparator) <----+--> pg
 ```
 
-| cell | source | ports |
-|---|---|---|
-| esro | xschem/esro.sch | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
-| pump | xschem/pump.sch | vin g1 g2 g3 g4 vout vss |
-| clamp | xschem/clamp.sch | vout vss |
-| reference | xschem/reference.sch | vdd vref ibias ready vss |
-| pgcomp | xschem/pgcomp.sch | vdd vin_ref ibias ready pg vss |
-| core | spice/core.spice | vin vout d1 d2 d3 d4 g1 g2 g3 g4 vss |
-| copstart (die) | spice/copstart.spice | vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 vss |
-| tank (off chip) | spice/tank.spice | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
+| cell | source | layout | ports |
+|---|---|---|---|
+| esro | xschem/esro.sch | layout/esro.tcl | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
+| pump | xschem/pump.sch | layout/pump.tcl | vin g1 g2 g3 g4 vout vss |
+| clamp | xschem/clamp.sch | layout/clamp.tcl | vout vss |
+| reference | xschem/reference.sch | | vdd vref ibias ready vss |
+| pgcomp | xschem/pgcomp.sch | | vdd vin_ref ibias ready pg vss |
+| core | spice/core.spice | | vin vout d1 d2 d3 d4 g1 g2 g3 g4 vss |
+| copstart (die) | spice/copstart.spice | | vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 vss |
+| tank (off chip) | spice/tank.spice | | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
+
+The core (esro, pump and clamp) is drawn by Magic Tcl scripts that place the
+kit's devices and wire them by hand. Every whole-converter figure below is
+simulated with the core extracted from those layouts (capacitance only) and
+the reference and pgcomp from their schematics, with the estimated loads of
+the joining routes in spice/core.spice.
+
+![esro](doc/layout_esro.png)
+![pump](doc/layout_pump.png)
+![clamp](doc/layout_clamp.png)
 
 ## Results
 
-All figures are from the schematic netlists, with estimated wire and MIM
-bottom-plate loads, in `signoff run signoff/copstart.toml` (run by `make
-test`). Each figure is the worst over the corners the row covers, and the run
-column names the bench and the corner that made it. No layout exists yet.
+The figures come from `make test` (`signoff run` on signoff/copstart.toml,
+signoff/core.toml and signoff/crossings.toml). Each is the worst over the
+corners, inputs and mismatch samples that the row covers, and the run column
+names the bench and the corner that gave it. The margin is the distance to
+the nearer limit as a share of that limit. "extracted core" means esro, pump
+and clamp from their layouts with the reference and pgcomp as schematics.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| main_tt: output from a 200 mV step | 1.0 V or more | 1.168 V | startup, tt, 200 mV | met |
-| vout_1ua: output at 1 uA from 200 mV | 1.0 V or more | 1.043 V | startup, fast_hot, 200 mV | met on the schematic |
-| start_150mv: output from 150 mV | 0.45 V or more | 0.558 V | startup, slow_cold, 150 mV | met on the schematic |
-| rise_4us: time to 0.9 V into 5 pF and 1 uA | 4 us or less | 3.46 us | startup, slow_cold, 200 mV | met |
-| pin_60uw: input power at 200 mV and 1 uA | 60 uW or less | 59.10 uW | startup, tt, 200 mV | met |
-| main_pg: pg at the end of the start-up | 0.9 V or more | 1.042 V | startup, fast_hot, 200 mV | met |
-| pg_start: output when pg first rises | 0.80 V or more | 0.943 V | startup, fast_hot, 200 mV | met |
-| ref_start: reference error when pg rises | 2 % or less | 1.09 % | startup, slow_cold, 200 mV | met |
-| pg_rise: rising threshold, 30 mismatch samples | 0.80 to 0.95 V | 0.878 to 0.902 V | pg, tt | met |
-| pg_hyst: hysteresis, 30 mismatch samples | 50 mV or more | 126 mV | pg, tt | met |
-| pg_rise_corners: rising threshold, nominal | 0.80 to 0.95 V | 0.966 V | pg, slow_cold | pending |
-| pg_hyst_corners: hysteresis, nominal | 50 mV or more | no fall before 0.70 V | pg, slow_cold | pending |
-| model_8pct: model against transistors | 8 % or less | none, no model yet | | pending |
-| antiphase: phase g1 to g2 | 160 to 200 degrees | 180.7 to 182.7 | startup, all corners, 200 mV | met |
-| antiphase_slow_start: phase after a seeded wrong-mode start | 160 to 200 degrees | 179.8 to 182.9 | modestart, all corners, 150 and 200 mV | met |
-| vmax_1v8: unloaded output at 250 mV | 1.8 V or less | 1.161 V | noload, fast_hot | met |
-| pg_one_edge: pg edges in the start-up | exactly 1 | 1 | startup, all corners, 200 mV | met |
-| pg_ramp_one_edge: pg edges on the slow ramp | exactly 1 | 1 | pg, all corners | met |
-| pump_stage: smallest middle pump step at 0.4 V gates | 0.2 V or more | 0.280 V | pump, slow_cold | met |
-| clamp_leak: clamp current at 1.0 V | 100 nA or less | 26.5 nA | clamp, fast_hot | met |
-| clamp_leak_cold: clamp current at 1.0 V | 20 nA or less | 0.51 nA | clamp, slow_cold | met |
-| start_100mv (stretch): output from 100 mV | 0.30 V or more | 0.012 V | startup, tt, 100 mV | unmet, gates nothing |
-| pce_5pct (stretch): efficiency at 200 mV and 1 uA | 5 % or more | 1.98 % | startup, tt, 200 mV | unmet, gates nothing |
+### Specification rows
 
-"Met on the schematic" marks the rows that the specification holds on
-extracted transistors: they stay open until the core is drawn. The pg rows
-with 30 samples are judged by `signoff` at tt only, so the same figures are
-held at every corner by the project rows pg_rise_corners and pg_hyst_corners.
-signoff/pending lists every open item with its reason. At tt a start-up run
-of 20 us takes about 11 s of one thread.
+| row | limit | figure | source | run | margin | status |
+|---|---|---|---|---|---|---|
+| start_150mv: output from 150 mV | 0.45 V or more | 0.659 V | extracted core | startup, slow_cold, 150 mV | 46 % | met |
+| vout_1ua: output at 1 uA from 200 mV | 1.0 V or more | 1.388 V | extracted core | startup, slow_cold, 200 mV | 39 % | met |
+| rise_4us: time to 0.9 V into 5 pF and 1 uA | 4 us or less | 3.554 us | extracted core | startup, slow_cold, 200 mV | 11 % | met |
+| pg_rise: rising threshold, 30 samples a corner | 0.80 to 0.95 V | 0.818 to 0.904 V | schematic | pg, fast_hot (low end) | 2.2 % | met |
+| pg_hyst: hysteresis, 30 samples a corner | 50 mV or more | 130 mV | schematic | pg, fast_hot | 160 % | met |
+| pg_start: output when pg first rises | 0.80 V or more | 1.317 V | extracted core | startup, fast_hot, 200 mV | 65 % | met |
+| pin_60uw: input power at 200 mV and 1 uA | 60 uW or less | 57.25 uW | extracted core | startup, tt, 200 mV | 4.6 % | met |
+| main_tt: output from a 200 mV step | 1.0 V or more | 1.451 V | extracted core | startup, tt, 200 mV | 45 % | met |
+| main_pg: pg at the end of the start-up | 0.9 V or more | 1.050 V | extracted core | startup, slow_cold, 200 mV | 17 % | met |
+| ref_start: reference error when the comparator decides | 2 % or less | 1.549 % | extracted core | startup, fast_hot, 200 mV | 23 % | met |
+| model_8pct: model against transistors | 8 % or less | none, no model yet | | | | pending |
+| start_100mv (stretch): output from 100 mV | 0.30 V or more | 0.012 V | extracted core | startup, tt, 100 mV | | unmet, gates nothing |
+| pce_5pct (stretch): efficiency at 200 mV and 1 uA | 5 % or more | 2.53 % | extracted core | startup, tt, 200 mV | | unmet, gates nothing |
+
+Two binding rows have less than 10 % margin:
+- pg_rise. The rising threshold sits at 0.84 to 0.88 V nominal over the
+  corners, and mismatch spreads it by about 25 mV either way, so the
+  150 mV window is well used. The lowest sample is at fast_hot, where the
+  reference is lowest.
+- pin_60uw. The ring devices are sized for rise_4us at slow_cold, which
+  leaves 11 % there. A narrower ring trades one margin for the other (see
+  doc/design_notes.rst, "Input power stays above 54 uW at tt"). At tt the
+  clamp also sinks about 1.5 uA, because the pump, sized for slow_cold,
+  would lift the output to about 2.1 V there, and the reference and pgcomp
+  draw about 0.4 uA.
+
+### Project rows
+
+| row | limit | figure | source | run | status |
+|---|---|---|---|---|---|
+| antiphase: phase g1 to g2 at 150, 200 and 250 mV | 160 to 200 degrees | 182.0 to 183.7 | extracted core | startup, all corners | met |
+| antiphase_slow_start: after a seeded wrong-mode start | 160 to 200 degrees | 180.7 to 183.9 | extracted core | modestart, all corners, three inputs, both seeds | met |
+| antiphase_series_tank: series-loss tank | 160 to 200 degrees | 182.2 to 185.7 | extracted core | startup, fast_hot | met |
+| antiphase_slow_start_series_tank | 160 to 200 degrees | 181.3 to 185.8 | extracted core | modestart, fast_hot | met |
+| ring_mismatch: output from 150 mV, 10 samples | 0.45 V or more | 0.653 V | extracted core | startup, slow_cold | met |
+| ring_mismatch_phase, 10 samples | 160 to 200 degrees | 180.8 to 182.1 | extracted core | startup, slow_cold | met |
+| vmax_1v8: unloaded output at 250 mV | 1.8 V or less | 1.568 V | extracted core | noload, tt | met |
+| pg_one_edge: pg edges in the start-up at 200 mV | exactly 1 | 1 | extracted core | startup, all corners | met |
+| pg_one_edge_150mv: pg edges in 60 us at 150 mV | at most 1 | 0 to 1 | extracted core | startup, all corners | met |
+| pg_early: pg high with the output under 0.80 V | 0 us | 5.36 us | extracted core | startup, fast_hot, 150 mV | pending |
+| pg_ramp_one_edge: pg edges on the slow ramp | exactly 1 | 1 | schematic | pg, all corners | met |
+| pg_weak_one_edge: supply settling above the threshold behind 200 kohm | exactly 1 | 1 | schematic | pg, all corners | met |
+| ready_settled: reference error when ready rises, 30 samples a corner | 2 % or less | 0.51 % | schematic | pg, fast_hot | met |
+| pump_stage: smallest middle pump step at 0.4 V gates | 0.2 V or more | 0.281 V | extracted | pump, slow_cold | met |
+| clamp_leak: clamp current at 1.0 V | 100 nA or less | 57.5 nA | extracted | clamp, fast_hot | met |
+| clamp_leak_cold: clamp current at 1.0 V | 20 nA or less | 0.39 nA | extracted | clamp, slow_cold | met |
+| clamp_onset: 1 uA onset on a rippled ramp | 1.3 V or more | 1.403 V | extracted | clampramp, fast_hot | met |
+| clamp_ripple: clamp current at 1.2 V with ripple | 100 nA or less | 69.6 nA | extracted | clampramp, fast_hot | met |
+| esro_standing (core): standing current of one stage | 190 uA or less | 168.0 uA | extracted | esro, tt | met |
+| antiphase_high_rc (crossings) | 160 to 200 degrees | 180.8 to 186.6 | extracted core | startup, ff 70 C high R and C, both tanks | met |
+| vmax_highest (crossings) | 1.8 V or less | 1.730 V | extracted core | noload, sf 0 C, 250 mV | met |
+| clamp_onset_skew (crossings) | 1.3 V or more | 1.260 V | extracted | clampramp, fs 70 C | pending |
+| pg_rise_skew (crossings) | 0.80 to 0.95 V | 0.708 V | schematic | pg, fs 70 C | pending |
+
+esro, pump and clamp have zero DRC errors in Magic's and KLayout's rules and
+match their LVS netlists (signoff/core.toml). signoff/pending lists every
+open item with its reason, and doc/crossings.rst records the crossing runs.
+A start-up run of 20 us with the extracted core takes about 19 s of one
+thread at tt, and 60 us at 150 mV about 50 s.
+
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_hyst (signoff/copstart.toml) |
+| tests/faults/pump_gate_index.patch | pump capacitor k drawn on gate (k mod 4) + 1, one bus off | LVS of the pump (signoff/core.toml) |
+
+The fault that must move a figure of the model comes with the model.
 
 ## Benches
 
@@ -88,35 +140,42 @@ script in measure/ reads it and prints the figures.
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a 1 uA sink on vout, 6 pF on pg, 20 us | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a 1 uA sink on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
-| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, then 0.01 V/us to 1.05 V and back to 0.7 V | rise_v, fall_v, hyst_v, pg_edges |
+| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, then 0.01 V/us to 1.05 V and back to 0.5 V; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA, slow = 1 ramps at 0.001 V/us | rise_v, fall_v, hyst_v, pg_edges, ready_err_pct |
 | pump | pump alone, 30 MHz sine gates of 0.4 V through 100 ohm, 1.17 uA out | step1_v to step9_v, stage_min_v, vout_v |
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
+| clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
 | esro | every gate and drain held at the input | stage_ua |
 
 ## Commands
 
 ```
-make sim     # start-up transient of the whole converter at tt
-make test    # measurement tests, then signoff run on every configuration, then signoff/pending
+make sim       # start-up transient of the whole converter at tt
+make layout    # build/layout/CELL.gds of esro, pump and clamp
+make test      # netlists, layouts, measurement tests, signoff run on every configuration, signoff/pending
+make pictures  # doc/layout_CELL.png from the layouts
 ```
 
 `make test-measure` runs only the tcltest suites of the measurement scripts.
-`make netlist` writes the simulation netlists (with estimated wire loads) to
-build/xschem/ and the LVS netlists (without them) to build/lvs/. Netlists are
-never committed. `bash .ci/run` installs what the tests need and runs
-`make test`.
+`make netlist` writes the simulation netlists to build/xschem/ and the LVS
+netlists (without the estimated loads) to build/lvs/. Netlists, GDS and
+extraction output are never committed. `bash .ci/run` installs what the
+tests need and runs `make test`. The crossing record is rerun with
+`signoff sim signoff/record/crossings.toml BENCH`, outside CI.
 
 ## Tools
 
-The project needs ngspice, xschem, tclsh 8.6 with tcltest, the SKY130 kit
-(sky130A under `PDK_ROOT`) and `signoff`, the sign-off command installed on
-the build machine. `signoff run` runs the project's benches at the corners of
-signoff/copstart.limits.toml and holds every figure to its limit. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which CI prints.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, tclsh 8.6 with
+tcltest, the SKY130 kit (sky130A under `PDK_ROOT`) and `signoff`, the
+sign-off command installed on the build machine. `make pictures` also needs
+a Python with KLayout's module (`PYTHON_EXE`). `signoff run` runs the
+project's benches at the corners of signoff/copstart.limits.toml and holds
+every figure to its limit, and for the drawn blocks also runs DRC, LVS and
+extraction. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which CI prints.
 
 ## Off-chip inductors
 
@@ -129,7 +188,8 @@ g1..g4.
 | L2, four | 18 uH | dk | gk+1 (d4 to g1) | Q of 8 or more |
 
 The simulations model each inductor with a Q that peaks at 8 at 20 MHz and
-has no self-resonance, with 1 pF of pad and board on every pin. The parts'
+has no self-resonance (the mode rows also run with a tank whose loss is all
+in series, so Q rises to about 13 at the 33 MHz quadrature frequency), with 1 pF of pad and board on every pin. The parts'
 own capacitance adds to that 1 pF and lowers the frequency, so their
 self-resonant frequency must lie well above the oscillation, at 60 MHz or
 more (under about 0.8 pF for L1 and 0.4 pF for L2).
