@@ -11,12 +11,7 @@ set bus_space 1.0
 set bus_order {1 3 2 4}   ;# gate buses from the capacitors down
 
 # HELPERS
-proc um {x} {return [expr {round($x * 200)}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc unpaint {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -44,24 +39,6 @@ proc tap {diff cont x1 y1 x2 y2} {
 proc tap_metal {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
     rect viali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-}
-
-# Places a kit device with its own origin at (x, y) in um.
-proc place {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    select cell $name
-    set bbox [box values]
-    move to [expr {[um $x] + [lindex $bbox 0] + [lindex $fixed 0]}] \
-        [expr {[um $y] + [lindex $bbox 1] + [lindex $fixed 1]}]
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-    port make $index
 }
 
 units internal
