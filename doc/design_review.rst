@@ -97,9 +97,10 @@ another run. The worst value over the corners that the row covers is given.
      - CI misses its aim
      - Budgets of 2 minutes a start-up run and 20 s a pg run. Faults aim
        at the pg bench.
-     - One start-up run of 20 us with the extracted core takes about 19 s
-       on one thread at tt, and 60 us at 150 mV about 50 s. One pg run
-       takes about 2 s. CI wall time is printed by .ci/run: see the last
+     - One start-up run of 20 us with the extracted core takes 31 s on one
+       thread at tt and 200 mV, and the 60 us run at 150 mV 95 s (the
+       sign-off decks, rerun alone with ngspice). One pg run takes about
+       2 s. CI wall time is printed by .ci/run: see the last
        line of each CI log.
    * - S1
      - The drain star meant to damp only the in-phase mode loads the
