@@ -216,7 +216,9 @@ within 30 mV over tt, ss and ff does not act against a skew of the two
 device types. A clamp made of one pfet diode over an nmos diode mirrored into
 the shunt tracks the skew, but its current rose too slowly above the knee
 (30 uA only at 1.86 to 2.20 V in a DC sweep of the clamp alone), so it was not
-taken. The whole converter still works there: from 200 mV the output
+taken. A regular nmos with its gate on vss beside the natives (W = 4.2 to
+20 um, L = 0.15 um) left the DC onset at fs, 70 C at 1.267 V, because its off
+current is far below the natives' current there. The whole converter still works there: from 200 mV the output
 settles at 1.285 V with the clamp sinking part of the pump's surplus. The
 case is kept as the row clamp_onset_skew in signoff/crossings.toml and stays
 listed in signoff/pending.
