@@ -151,10 +151,19 @@ Output ceiling
    * - fs_hot
      - 1.394
 
-sf_cold gives the highest output of all corners and crossings. Its pfet is
-fast and its nmos slow, so the clamp's tap sits high and its shunt needs more
-gate, and the knee moves up by about 0.17 V from tt. It stays under 1.8 V
-and is kept as the row vmax_highest in signoff/crossings.toml.
+sf_cold gives the highest output of all corners and crossings. The kit's sf
+parameters lower every nmos threshold (the natives' by 43 mV) and raise the
+pfet's magnitude by 37 mV, so the clamp's pfet diode drops more at a larger
+native current, the tap sits low, and the knee moves up by about 0.17 V from
+tt. It stays under 1.8 V and is kept as the row vmax_highest in
+signoff/crossings.toml.
+
+Note that the kit's fs and sf parameter sets move the two device types the
+other way round from what their names suggest here: fs raises the nmos
+thresholds (slow nmos) and lowers the pfet's magnitude (fast pfet), and sf
+does the opposite (parameters_fet_fs.spice and parameters_fet_sf.spice under
+libs.tech/combined/continuous). The crossings are named after the kit's
+corner files.
 
 Blocks
 ------
@@ -210,15 +219,15 @@ Clamp, ``signoff sim signoff/record/crossings.toml clamp`` and ``clampramp``:
      - 161.1
 
 At fs_hot the clamp's onset falls to 1.258 V, under the 1.3 V the corners
-meet, and it sinks 161 nA at 1.2 V. The native devices that set the tap
-current follow the slow pmos there, so the compensation that holds the knee
-within 30 mV over tt, ss and ff does not act against a skew of the two
-device types. A clamp made of one pfet diode over an nmos diode mirrored into
+meet, and it sinks 161 nA at 1.2 V. There the pfet diode is fast and the
+natives slow, so the diode drops less at a smaller current and the tap sits
+high. The knee holds within 30 mV over tt, ss and ff, where the pfet and the
+natives move together, but not against a skew of the two device types. A clamp made of one pfet diode over an nmos diode mirrored into
 the shunt tracks the skew, but its current rose too slowly above the knee
 (30 uA only at 1.86 to 2.20 V in a DC sweep of the clamp alone), so it was not
 taken. A regular nmos with its gate on vss beside the natives (W = 4.2 to
 20 um, L = 0.15 um) left the DC onset at fs, 70 C at 1.267 V, because its off
-current is far below the natives' current there. The whole converter still works there: from 200 mV the output
-settles at 1.285 V with the clamp sinking part of the pump's surplus. The
+current is far below the natives' current there. The whole converter still
+works there: from 200 mV the output settles at 1.285 V with the clamp sinking part of the pump's surplus. The
 case is kept as the row clamp_onset_skew in signoff/crossings.toml and stays
 listed in signoff/pending.
