@@ -227,7 +227,14 @@ the shunt tracks the skew, but its current rose too slowly above the knee
 (30 uA only at 1.86 to 2.20 V in a DC sweep of the clamp alone), so it was not
 taken. A regular nmos with its gate on vss beside the natives (W = 4.2 to
 20 um, L = 0.15 um) left the DC onset at fs, 70 C at 1.267 V, because its off
-current is far below the natives' current there. The whole converter still
-works there: from 200 mV the output settles at 1.285 V with the clamp sinking part of the pump's surplus. The
+current is far below the natives' current there. An nmos diode (nfet_01v8,
+W = 0.42 um, L = 4 um, body on vss) in place of the pfet moves with the
+natives and the shunt, and held the 1 uA onset on the rippled ramp within
+45 mV over tt, ss, ff, fs and sf, but at 1.22 to 1.27 V, under the 1.3 V of
+the row at every corner. A shorter or narrower shunt raised it by at most
+about 50 mV and made it softer above the knee, and a 5 V nmos diode skewed
+the other way (1.23 V at ff, 1.39 V at fs). These three mends were run on the
+clamp alone, with the DC sweep and the rippled ramp of the clamp benches,
+outside CI. The whole converter still works there: from 200 mV the output settles at 1.285 V with the clamp sinking part of the pump's surplus. The
 case is kept as the row clamp_onset_skew in signoff/crossings.toml and stays
 listed in signoff/pending.
