@@ -238,3 +238,77 @@ clamp alone, with the DC sweep and the rippled ramp of the clamp benches,
 outside CI. The whole converter still works there: from 200 mV the output settles at 1.285 V with the clamp sinking part of the pump's surplus. The
 case is kept as the row clamp_onset_skew in signoff/crossings.toml and stays
 listed in signoff/pending.
+
+Power-good
+----------
+
+``signoff sim signoff/record/crossings.toml pg``: reference and pgcomp on
+the 0.01 V/us ramp, nominal, run after the power-good rework.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - rise (V)
+     - fall (V)
+     - hysteresis (V)
+     - reference error at ready (%)
+   * - ss_hot
+     - 0.840
+     - 0.671
+     - 0.169
+     - 0.62
+   * - ff_cold
+     - 0.889
+     - 0.737
+     - 0.152
+     - 0.02
+   * - ff_hot_150mv
+     - 0.852
+     - 0.707
+     - 0.145
+     - 0.44
+   * - ss_cold_low_rc
+     - 0.864
+     - 0.697
+     - 0.167
+     - 0.37
+   * - ff_hot_high_rc
+     - 0.857
+     - 0.708
+     - 0.149
+     - 0.34
+   * - sf_cold
+     - 0.937
+     - 0.795
+     - 0.142
+     - 0.45
+   * - fs_hot
+     - 0.708
+     - 0.635
+     - 0.073
+     - 0.16
+
+At fs_hot pg rises at 0.708 V, under the 0.80 V of the specification, and at
+sf_cold at 0.937 V, 13 mV under the top of the window. The kit's fs set moves
+the natives that set the reference current by 43 mV and the reference's LVT
+diode by 27 mV, so vref reads 0.258 V at fs and 70 C against 0.285 V at tt
+and 27 C (DC operating point of the reference alone at vdd = 1.0 V), which
+alone puts the rising threshold near 0.79 V by scaling. The 0.708 V is
+lower still, because pg trips just after the bench's fast step to 0.7 V
+(the hysteresis reads only 73 mV there). Three changes of the vref diode
+were tried on the reference alone, with its DC operating point at tt, ss, ff,
+fs and sf and at 0, 27 and 70 C:
+
+- a regular nfet_01v8 diode in place of the LVT one (W = 16.5 and 40 um):
+  vref still falls 9.8 % from tt, 27 C to fs, 70 C and rises 8.1 % at sf,
+  0 C, because both nmos types move by 27 mV there;
+- a pfet_01v8_lvt diode (W = 2 to 30 um): vref falls to 0.05 to 0.14 V at
+  fs, because the fast pfet and the slow natives then add;
+- a pfet_01v8_lvt at zero VGS beside the native stack, to add current at
+  fs: negligible at L = 8 um, and at W = 20 um, L = 0.5 um it lifts vref to
+  0.351 V at fs, 70 C and 0.295 V at ff, 70 C, so its current swings too
+  far with the corner to trim the skew.
+
+None was taken, and the row pg_rise_skew in signoff/crossings.toml stays
+listed in signoff/pending.

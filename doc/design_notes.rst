@@ -306,8 +306,10 @@ Charging the pin droops the output below 0.80 V at 150 mV (not fixed)
    (0.85 Mohm gave 13.4 us at tt and 4.8 us at fast_hot there, the droop
    being that sensitive): 1.7 Mohm gave 10.2 us and 0 us, 2.5 Mohm 4.7 us and
    0 us, but pg at the end of the 200 mV start-up at slow_cold fell to
-   0.72 V and 0.54 V against the 0.9 V of main_pg. The pull-up stays at
-   0.85 Mohm and the row pg_early is listed in signoff/pending.
+   0.72 V and 0.54 V against the 0.9 V of main_pg. A stronger pull-up of
+   0.5 Mohm, to charge the pin before the output sags, made it worse: 4.8 us
+   and two edges at tt, 6.7 us at fast_hot. The pull-up stays at 0.85 Mohm
+   and the row pg_early is listed in signoff/pending.
 
 Measurement
 -----------
