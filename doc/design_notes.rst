@@ -340,7 +340,8 @@ pg read as rising at 0 V when the output wandered about zero
    output, and an output going from +1 mV to -1 mV crossed its own half
    with pg. pg_rise_v read 0 V, and the reference error that follows it
    failed the whole run, so the stretch row start_100mv had no figure. The
-   half-output level is now taken from the output floored at 0.1 V.
+   half-output level is now taken from the output floored at 0.1 V
+   (wave::half_supply), in the pg bench too.
 
 Ring layout
 -----------

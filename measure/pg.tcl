@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set wave [report::load [report::raw_path pg.raw]]
 lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready)}] time vout pg vref ready
 set pg [wave::logic $pg $vout]
-set margin [wave::difference $pg [wave::scaled $vout 0.5]]
+set margin [wave::difference $pg [wave::half_supply $vout]]
 set high [wave::difference $pg [wave::scaled $vout 0.7]]
 
 # The fall is searched only once pg has fully risen, so ripple on a slow

@@ -11,12 +11,7 @@ lassign [report::signals $wave {time v(vout) v(vin) i(vsense) i(vload) v(pg) v(v
 set stop [lindex $time end]
 set start [expr {$stop - $window}]
 set pg [wave::logic $pg $vout]
-
-# Below the 0.1 V floor of wave::logic there is no logic level, so the pad
-# is held under half a 0.1 V supply there. Otherwise an output wandering
-# about zero crosses its own half with pg and reads as a rise at 0 V.
-set floored [lmap v $vout {expr {max($v, 0.1)}}]
-set pgMargin [wave::difference $pg [wave::scaled $floored 0.5]]
+set pgMargin [wave::difference $pg [wave::half_supply $vout]]
 
 # OUTPUT AND POWER
 report::figure t09_us %.4f {

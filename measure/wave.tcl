@@ -1,5 +1,8 @@
 # Measurements on sampled waveforms (time list, value list).
-namespace eval wave {}
+namespace eval wave {
+    # Supply below which no logic level exists
+    variable floor 0.1
+}
 
 proc wave::fail {message} {
     return -code error -errorcode {WAVE UNMEASURED} $message
@@ -89,21 +92,31 @@ proc wave::edges {time values supply {low 0.3} {high 0.7}} {
 }
 
 # A logic output as seen by its receiver: held at 0 while its supply is
-# below floor, where no logic level is defined.
-proc wave::logic {values supply {floor 0.1}} {
+# below the floor, where no logic level is defined.
+proc wave::logic {values supply} {
+    variable floor
     wave::same_length $values $supply
     lmap value $values level $supply {expr {$level < $floor ? 0.0 : $value}}
 }
 
+# Half of a supply, taken at the floor while the supply is below it. A logic
+# output held low there then stays under it, even where the supply itself
+# wanders about zero.
+proc wave::half_supply {supply} {
+    variable floor
+    lmap level $supply {expr {0.5 * max($level, $floor)}}
+}
+
 # Time during which a logic signal is above half its supply while that
-# supply lies between 0.1 V (below which no logic level exists) and level.
+# supply lies between the floor and level.
 proc wave::time_high {time values supply level} {
+    variable floor
     wave::check $time $values
     wave::same_length $values $supply
     set total 0.0
     set previous [lindex $time 0]
     foreach t [lrange $time 1 end] value [lrange $values 1 end] supplyValue [lrange $supply 1 end] {
-        if {$supplyValue >= 0.1 && $supplyValue < $level && $value > 0.5 * $supplyValue} {
+        if {$supplyValue >= $floor && $supplyValue < $level && $value > 0.5 * $supplyValue} {
             set total [expr {$total + $t - $previous}]
         }
         set previous $t
