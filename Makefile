@@ -11,8 +11,10 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 PICTURES := $(LAYOUT_CELLS:%=doc/layout_%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+MODEL_SOURCES := model/copstart_math.sv model/esro.sv model/dickson.sv model/clamp.sv \
+	model/loads.sv model/copstart_model.sv
 
-.PHONY: all netlist layout pictures sim test test-measure clean
+.PHONY: all netlist layout pictures sim test test-measure model-test clean
 
 all: netlist
 
@@ -68,6 +70,16 @@ test: netlist layout test-measure
 	done; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; \
 	exit $$status
+
+# MODEL
+# The testbench reads its tables from tests/cases, so it runs from the top
+# folder.
+model-test: build/model/tb_copstart_model.vvp
+	vvp -n $<
+
+build/model/tb_copstart_model.vvp: $(MODEL_SOURCES) model/curve_table.svh model/tb/tb_copstart_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -I model -o $@ $(MODEL_SOURCES) model/tb/tb_copstart_model.sv
 
 clean:
 	rm -rf build
