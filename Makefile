@@ -63,7 +63,7 @@ sim: netlist
 test-measure:
 	tclsh tests/all.tcl
 
-test: netlist layout test-measure
+test: netlist layout test-measure model-test
 	@status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \

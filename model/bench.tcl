@@ -1,0 +1,312 @@
+source [file join [file dirname [file normalize [info script]]] .. measure measure.tcl]
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "model bench: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set temperature $env(SIGNOFF_TEMP)
+set vdd $env(SIGNOFF_VDD)
+set window 1e-6
+
+# The startup bench's output load, and the pad and board load that the tank
+# puts on every gate pin.
+set outputLoad 1e-6
+set outputCapacitance 5e-12
+set padCapacitance 1e-12
+
+proc fail {message} {
+    puts stderr "model bench: $message"
+    exit 1
+}
+
+# Writes NAME.sp in its own folder with the corner's header, the cells and the
+# SPICE levels above them, runs it there and returns the folder.
+proc simulate {name body} {
+    global folder root env
+    set run [file join $folder $name]
+    file mkdir $run
+    set handle [open [file join $run $name.sp] w]
+    puts $handle "model bench, $name"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    foreach level {core copstart tank} {
+        puts $handle ".include [file join $root spice $level.spice]"
+    }
+    puts $handle [string trim $body]
+    puts $handle ".end"
+    close $handle
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$status} {
+        fail "$name: ngspice failed ($message), see [file join $run $name.log]"
+    }
+    return $run
+}
+
+proc load_raw {run file} {
+    if {[catch {raw::read [file join $run $file]} wave]} {
+        fail $wave
+    }
+    return $wave
+}
+
+proc column {wave name} {
+    if {[catch {raw::signal $wave $name} values]} {
+        fail $values
+    }
+    return $values
+}
+
+# Reads the "name = value" lines that ngspice's print wrote.
+proc printed {run file names} {
+    set path [file join $run $file]
+    if {[catch {open $path} handle]} {
+        fail "no printed values in $path"
+    }
+    set text [read $handle]
+    close $handle
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            fail "$name not printed in $path"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc write_table {path comment xs ys} {
+    set handle [open $path w]
+    puts $handle "# $comment"
+    foreach x $xs y $ys {
+        puts $handle [format "%.6g %.6e" $x $y]
+    }
+    close $handle
+}
+
+proc slope {xs ys} {
+    expr {([lindex $ys end] - [lindex $ys 0]) / ([lindex $xs end] - [lindex $xs 0])}
+}
+
+# DIODE SWEEP
+# The first pump diode, from vin to n1, with every later node grounded and
+# the deep n-well at 1.8 V so that no well junction conducts.
+set run [simulate diode {
+xpump anode 0 0 0 0 well 0 pump
+vanode anode 0 0
+vnode1 xpump.n1 0 0
+vnode2 xpump.n2 0 0
+vwell well 0 1.8
+.control
+set num_threads=1
+dc vanode -0.1 0.5 0.005
+let vd = v(anode)
+let id = -i(vanode)
+write diode.raw vd id
+.endc
+}]
+set fitCommand [list tclsh [file join $root model fit.tcl] -temp $temperature diode [file join $run diode.raw]]
+if {[catch {exec {*}$fitCommand 2>@1} fitOutput]} {
+    fail "diode fit failed: $fitOutput"
+}
+foreach name {isat_pa n_ideal} {
+    if {![regexp -line "^$name = (\\S+)$" $fitOutput -> value] || ![string is double -strict $value]} {
+        fail "the diode fit printed no $name"
+    }
+    set fit($name) $value
+}
+
+# RING DEVICE
+# Every gate and drain at vin as before the ring starts. A 5 mV step of the
+# gates and then of the drains gives the stage's gm and drain conductance.
+set low [expr {$vdd - 0.005}]
+set high [expr {$vdd + 0.005}]
+set run [simulate device [string map [list LOW $low HIGH $high] {
+xesro vin drain drain drain drain gate gate gate gate 0 esro
+vsupply vin 0 {vdd}
+vdrain drain 0 {vdd}
+vgate gate 0 {vdd}
+.control
+set num_threads=1
+dc vgate LOW HIGH 0.005
+let id = -i(vdrain) / 4
+write gate.raw v(gate) id
+dc vdrain LOW HIGH 0.005
+let id = -i(vdrain) / 4
+write drain.raw v(drain) id
+.endc
+}]]
+set wave [load_raw $run gate.raw]
+set gm [slope [column $wave v(gate)] [column $wave id]]
+set wave [load_raw $run drain.raw]
+set gmd [slope [column $wave v(drain)] [column $wave id]]
+
+# CLAMP CURVE
+set run [simulate clamp {
+xclamp vout 0 clamp
+vsweep vout 0 0
+.control
+set num_threads=1
+dc vsweep 0 2 0.01
+let iclamp = -i(vsweep)
+write clamp.raw v(vout) iclamp
+.endc
+}]
+set wave [load_raw $run clamp.raw]
+set clampTable [file join $folder clamp.txt]
+write_table $clampTable "clamp current against vout, $env(SIGNOFF_CORNER)" \
+    [column $wave v(vout)] [column $wave iclamp]
+
+# OUTPUT LOADS
+# The reference and the comparator, supplied from a swept vout, with the pg
+# pad's load.
+set run [simulate loads {
+xreference vout vref ibias ready 0 reference
+xpgcomp vout vref ibias ready pg 0 pgcomp
+cpg pg 0 6p
+vsweep vout 0 0
+.control
+set num_threads=1
+dc vsweep 0 2 0.01
+let isupply = -i(vsweep)
+write loads.raw v(vout) isupply
+.endc
+}]
+set wave [load_raw $run loads.raw]
+set loadsTable [file join $folder loads.txt]
+write_table $loadsTable "reference and comparator supply current against vout, $env(SIGNOFF_CORNER)" \
+    [column $wave v(vout)] [column $wave isupply]
+
+# CORE TRANSIENT
+# Gate amplitude and frequency of the core with its tank and the bench's
+# output load, without the reference and the comparator.
+set run [simulate core {
+vgen gen 0 pwl(0 0 100n {vdd})
+rgen gen vin 5
+xcore vin vout d1 d2 d3 d4 g1 g2 g3 g4 0 core
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank
+cout vout 0 5p
+vload vout load 0
+bload load 0 i = 1u * tanh(max(v(load), 0) / 25m)
+.control
+set num_threads=1
+save v(g1) v(g2) v(vout)
+tran 0.5n 20u 0 1n
+write core.raw v(g1) v(g2) v(vout)
+.endc
+}]
+set wave [load_raw $run core.raw]
+set time [column $wave time]
+set stop [lindex $time end]
+set start [expr {$stop - $window}]
+set amplitudes {}
+foreach gate {v(g1) v(g2)} {
+    if {[catch {wave::oscillation $time [column $wave $gate] [column $wave v(g1)] $start $stop} ring]} {
+        fail "the core does not oscillate: $ring"
+    }
+    lappend amplitudes [dict get $ring amplitude]
+    set coreFrequency [dict get $ring frequency]
+}
+set gateAmplitude [expr {([lindex $amplitudes 0] + [lindex $amplitudes 1]) / 2.0}]
+
+# SMALL-SIGNAL LOADS
+# The gates driven in antiphase at the ring's frequency with the drains held:
+# the current into g1 gives the gate node's capacitance, and each pump node's
+# swing over the gate's gives the division between the pump capacitor and the
+# node's parasitic capacitance. A lone pump capacitor gives its own value at
+# the corner.
+set run [simulate ac [string map [list FREQUENCY $coreFrequency] {
+xcore vin vout d1 d2 d3 d4 g1 g2 g3 g4 0 core
+vsupply vin 0 {vdd}
+vd1 d1 0 {vdd}
+vd2 d2 0 {vdd}
+vd3 d3 0 {vdd}
+vd4 d4 0 {vdd}
+vg1 g1 0 dc {vdd} ac 1
+vg2 g2 0 dc {vdd} ac 1 180
+vg3 g3 0 dc {vdd} ac 1
+vg4 g4 0 dc {vdd} ac 1 180
+cout vout 0 5p
+xcpump plate 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vplate plate 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 FREQUENCY FREQUENCY
+let cgate = abs(imag(i(vg1))) / (2 * pi * FREQUENCY)
+let cpump = abs(imag(i(vplate))) / (2 * pi * FREQUENCY)
+let divide = (mag(v(xcore.xpump.n1)) + mag(v(xcore.xpump.n2)) + mag(v(xcore.xpump.n3)) + mag(v(xcore.xpump.n4)) + mag(v(xcore.xpump.n5)) + mag(v(xcore.xpump.n6)) + mag(v(xcore.xpump.n7)) + mag(v(xcore.xpump.n8))) / 8
+print cgate cpump divide > ac.txt
+.endc
+}]]
+set small [printed $run ac.txt {cgate cpump divide}]
+set pumpCapacitance [dict get $small cpump]
+set gateCapacitance [expr {[dict get $small cgate] + $padCapacitance}]
+set divide [dict get $small divide]
+
+# CONVERTER TRANSIENT
+# The startup bench itself, on the same netlist.
+set handle [open [file join $root bench startup.sp]]
+set deck [split [read $handle] \n]
+close $handle
+set body [lmap line [lrange $deck 1 end] {
+    if {[string match -nocase .include* $line] || [string match -nocase .end $line]} continue
+    set line
+}]
+set run [simulate converter [join $body \n]]
+set wave [load_raw $run startup.raw]
+set time [column $wave time]
+set stop [lindex $time end]
+set transistorOutput [wave::mean $time [column $wave v(vout)] [expr {$stop - $window}] $stop]
+
+# MODEL
+set parameters [dict create \
+    VIN $vdd I_LOAD $outputLoad TEMP_C $temperature \
+    ISAT [expr {$fit(isat_pa) * 1e-12}] N_IDEAL $fit(n_ideal) \
+    C_PUMP $pumpCapacitance DIVIDE $divide VA_CORE $gateAmplitude GM $gm GMD $gmd C_GATE $gateCapacitance \
+    C_OUT $outputCapacitance]
+set command [list iverilog -g2012 -I [file join $root model] -o [file join $folder model.vvp]]
+dict for {name value} $parameters {
+    lappend command -Pmodel_run.$name=$value
+}
+lappend command -Pmodel_run.CLAMP_FILE=\"$clampTable\" -Pmodel_run.LOADS_FILE=\"$loadsTable\"
+foreach source {copstart_math esro dickson clamp loads copstart_model tb/model_run} {
+    lappend command [file join $root model $source.sv]
+}
+if {[catch {exec {*}$command 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n [file join $folder model.vvp] 2>@1} modelOutput]} {
+    fail "model run failed: $modelOutput"
+}
+set handle [open [file join $folder model.log] w]
+puts $handle $modelOutput
+close $handle
+foreach name {vout_model_v f_model_mhz oscillating i_clamp_ua i_loads_ua} {
+    if {![regexp -line "^$name = (\\S+)$" $modelOutput -> value] || ![string is double -strict $value]} {
+        fail "the model printed no $name"
+    }
+    set model($name) $value
+}
+
+# FIGURES
+puts [format "vout_err_pct = %.3f" [expr {100.0 * abs($model(vout_model_v) - $transistorOutput) / $transistorOutput}]]
+puts [format "vout_model_v = %.4f" $model(vout_model_v)]
+puts [format "vout_transistor_v = %.4f" $transistorOutput]
+puts [format "isat_pa = %.4g" $fit(isat_pa)]
+puts [format "n_ideal = %.4f" $fit(n_ideal)]
+puts [format "va_gate_v = %.4f" $gateAmplitude]
+puts [format "f_core_mhz = %.3f" [expr {$coreFrequency * 1e-6}]]
+puts [format "f_model_mhz = %.3f" $model(f_model_mhz)]
+puts [format "oscillating = %d" $model(oscillating)]
+puts [format "divide = %.4f" $divide]
+puts [format "c_pump_pf = %.4f" [expr {$pumpCapacitance * 1e12}]]
+puts [format "i_clamp_model_ua = %.4f" $model(i_clamp_ua)]
+puts [format "i_loads_model_ua = %.4f" $model(i_loads_ua)]
+puts [format "c_gate_pf = %.4f" [expr {$gateCapacitance * 1e12}]]
+puts [format "gm_us = %.3f" [expr {$gm * 1e6}]]
+puts [format "gmd_us = %.3f" [expr {$gmd * 1e6}]]
