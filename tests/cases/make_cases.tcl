@@ -1,5 +1,5 @@
-# Writes the synthetic raw files that the measurement tests read, into this
-# folder. Generated at test time; the .raw files are not committed.
+# Writes the synthetic raw files that the measurement and fit tests read, into
+# this folder. Generated at test time; the .raw files are not committed.
 set folder [file dirname [file normalize [info script]]]
 
 proc write_raw {path names columns {format binary}} {
@@ -183,6 +183,32 @@ proc clampramp_case {path knee} {
     write_raw $path {time v(ramp) v(vout) iclamp} [list $time $ramp $vout $current]
 }
 
+# DIODE: Shockley diode swept from -0.1 to 0.5 V in 5 mV steps. names gives
+# the vd and id vectors, after the sweep vector when there are three; fault
+# is none, negated (id), reversed (id against the sweep) or descending (the
+# sweep run from 0.5 V down).
+proc diode_case {path names isat n celsius {format binary} {fault none}} {
+    set thermal [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+    set vd {}
+    for {set index 0} {$index <= 120} {incr index} {
+        lappend vd [expr {($index - 20) / 200.0}]
+    }
+    set id [lmap v $vd {expr {$isat * (exp($v / ($n * $thermal)) - 1.0)}}]
+    switch $fault {
+        negated {set id [lmap i $id {expr {-$i}}]}
+        reversed {set id [lreverse $id]}
+        descending {
+            set vd [lreverse $vd]
+            set id [lreverse $id]
+        }
+    }
+    set columns [list $vd $id]
+    if {[llength $names] == 3} {
+        set columns [list $vd $vd $id]
+    }
+    write_raw $path $names $columns $format
+}
+
 esro_case [file join $folder esro_standing.raw]
 pump_case [file join $folder pump_early_min.raw] {0.1 0.3 0.25 0.3 0.3 0.3 0.3 0.3 0.1}
 pump_case [file join $folder pump_late_min.raw] {0.1 0.3 0.3 0.3 0.3 0.3 0.25 0.3 0.1}
@@ -239,3 +265,31 @@ foreach {source target from} {
     puts -nonewline $handle [string map [list $from v(xx)] $text]
     close $handle
 }
+
+# DIODE FITS
+set swept {v(v-sweep) v(vd) i(id)}
+diode_case [file join $folder diode_27c.raw] $swept 40e-12 1.12 27
+diode_case [file join $folder diode_27c_ascii.raw] {vd id} 40e-12 1.12 27 ascii
+diode_case [file join $folder diode_70c.raw] $swept 500e-12 1.05 70
+diode_case [file join $folder diode_negated.raw] $swept 40e-12 1.12 27 binary negated
+diode_case [file join $folder diode_reversed.raw] $swept 40e-12 1.12 27 binary reversed
+diode_case [file join $folder diode_descending.raw] $swept 40e-12 1.12 27 binary descending
+diode_case [file join $folder diode_swapped.raw] {v(v-sweep) i(id) v(vd)} 40e-12 1.12 27
+diode_case [file join $folder diode_no_vd.raw] {v(v-sweep) v(anode) i(id)} 40e-12 1.12 27
+diode_case [file join $folder diode_no_id.raw] {v(v-sweep) v(vd) i(vin)} 40e-12 1.12 27
+
+# GARBLED DIODE FILES: data cut short, and a point count that is not a number
+foreach {source target} {diode_27c.raw diode_truncated.raw diode_27c_ascii.raw diode_truncated_ascii.raw} {
+    set handle [open [file join $folder $source] rb]
+    set whole [read $handle]
+    close $handle
+    set handle [open [file join $folder $target] wb]
+    puts -nonewline $handle [string range $whole 0 [expr {[string length $whole] * 2 / 3}]]
+    close $handle
+}
+set handle [open [file join $folder diode_27c.raw] rb]
+set whole [read $handle]
+close $handle
+set handle [open [file join $folder diode_bad_count.raw] wb]
+puts -nonewline $handle [regsub {No\. Points: \d+} $whole {No. Points: many}]
+close $handle

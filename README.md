@@ -159,7 +159,8 @@ make test      # netlists, layouts, measurement tests, signoff run on every conf
 make pictures  # doc/layout_CELL.png from the layouts
 ```
 
-`make test-measure` runs only the tcltest suites of the measurement scripts.
+`make test-measure` runs only the tcltest suites of the measurement scripts
+and of the diode fit (model/fit.tcl).
 `make netlist` writes the simulation netlists to build/xschem/ and the LVS
 netlists (without the estimated loads) to build/lvs/. Netlists, GDS and
 extraction output are never committed. `bash .ci/run` installs what the
