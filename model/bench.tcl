@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] .. measure measure.tcl]
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -49,20 +49,6 @@ proc simulate {name body} {
     return $run
 }
 
-proc load_raw {run file} {
-    if {[catch {raw::read [file join $run $file]} wave]} {
-        fail $wave
-    }
-    return $wave
-}
-
-proc column {wave name} {
-    if {[catch {raw::signal $wave $name} values]} {
-        fail $values
-    }
-    return $values
-}
-
 # Reads the "name = value" lines that ngspice's print wrote.
 proc printed {run file names} {
     set path [file join $run $file]
@@ -80,17 +66,12 @@ proc printed {run file names} {
     return $result
 }
 
-proc write_table {path comment xs ys} {
-    set handle [open $path w]
-    puts $handle "# $comment"
-    foreach x $xs y $ys {
-        puts $handle [format "%.6g %.6e" $x $y]
+# Runs a step of the fit and stops the bench when it fails.
+proc step {body} {
+    if {[catch {uplevel 1 $body} result]} {
+        fail $result
     }
-    close $handle
-}
-
-proc slope {xs ys} {
-    expr {([lindex $ys end] - [lindex $ys 0]) / ([lindex $xs end] - [lindex $xs 0])}
+    return $result
 }
 
 # DIODE SWEEP
@@ -110,16 +91,7 @@ let id = -i(vanode)
 write diode.raw vd id
 .endc
 }]
-set fitCommand [list tclsh [file join $root model fit.tcl] -temp $temperature diode [file join $run diode.raw]]
-if {[catch {exec {*}$fitCommand 2>@1} fitOutput]} {
-    fail "diode fit failed: $fitOutput"
-}
-foreach name {isat_pa n_ideal} {
-    if {![regexp -line "^$name = (\\S+)$" $fitOutput -> value] || ![string is double -strict $value]} {
-        fail "the diode fit printed no $name"
-    }
-    set fit($name) $value
-}
+set diode [step {fit::diode [file join $run diode.raw] 0.05 0.20 $temperature}]
 
 # RING DEVICE
 # Every gate and drain at vin as before the ring starts. A 5 mV step of the
@@ -141,10 +113,8 @@ let id = -i(vdrain) / 4
 write drain.raw v(drain) id
 .endc
 }]]
-set wave [load_raw $run gate.raw]
-set gm [slope [column $wave v(gate)] [column $wave id]]
-set wave [load_raw $run drain.raw]
-set gmd [slope [column $wave v(drain)] [column $wave id]]
+set gm [step {fit::slope [file join $run gate.raw] v(gate) id}]
+set gmd [step {fit::slope [file join $run drain.raw] v(drain) id}]
 
 # CLAMP CURVE
 set run [simulate clamp {
@@ -157,10 +127,8 @@ let iclamp = -i(vsweep)
 write clamp.raw v(vout) iclamp
 .endc
 }]
-set wave [load_raw $run clamp.raw]
 set clampTable [file join $folder clamp.txt]
-write_table $clampTable "clamp current against vout, $env(SIGNOFF_CORNER)" \
-    [column $wave v(vout)] [column $wave iclamp]
+step {fit::curve [file join $run clamp.raw] v(vout) iclamp $clampTable "clamp current against vout, $env(SIGNOFF_CORNER)"}
 
 # OUTPUT LOADS
 # The reference and the comparator, supplied from a swept vout, with the pg
@@ -177,10 +145,9 @@ let isupply = -i(vsweep)
 write loads.raw v(vout) isupply
 .endc
 }]
-set wave [load_raw $run loads.raw]
 set loadsTable [file join $folder loads.txt]
-write_table $loadsTable "reference and comparator supply current against vout, $env(SIGNOFF_CORNER)" \
-    [column $wave v(vout)] [column $wave isupply]
+step {fit::curve [file join $run loads.raw] v(vout) isupply $loadsTable \
+    "reference and comparator supply current against vout, $env(SIGNOFF_CORNER)"}
 
 # CORE TRANSIENT
 # Gate amplitude and frequency of the core with its tank and the bench's
@@ -200,19 +167,9 @@ tran 0.5n 20u 0 1n
 write core.raw v(g1) v(g2) v(vout)
 .endc
 }]
-set wave [load_raw $run core.raw]
-set time [column $wave time]
-set stop [lindex $time end]
-set start [expr {$stop - $window}]
-set amplitudes {}
-foreach gate {v(g1) v(g2)} {
-    if {[catch {wave::oscillation $time [column $wave $gate] [column $wave v(g1)] $start $stop} ring]} {
-        fail "the core does not oscillate: $ring"
-    }
-    lappend amplitudes [dict get $ring amplitude]
-    set coreFrequency [dict get $ring frequency]
-}
-set gateAmplitude [expr {([lindex $amplitudes 0] + [lindex $amplitudes 1]) / 2.0}]
+set ring [step {fit::ring [file join $run core.raw] {v(g1) v(g2)} $window}]
+set gateAmplitude [dict get $ring amplitude]
+set coreFrequency [dict get $ring frequency]
 
 # SMALL-SIGNAL LOADS
 # The gates driven in antiphase at the ring's frequency with the drains held:
@@ -258,15 +215,17 @@ set body [lmap line [lrange $deck 1 end] {
     set line
 }]
 set run [simulate converter [join $body \n]]
-set wave [load_raw $run startup.raw]
-set time [column $wave time]
-set stop [lindex $time end]
-set transistorOutput [wave::mean $time [column $wave v(vout)] [expr {$stop - $window}] $stop]
+set transistorOutput [step {
+    set wave [raw::read [file join $run startup.raw]]
+    set time [raw::signal $wave time]
+    set stop [lindex $time end]
+    wave::mean $time [raw::signal $wave v(vout)] [expr {$stop - $window}] $stop
+}]
 
 # MODEL
 set parameters [dict create \
     VIN $vdd I_LOAD $outputLoad TEMP_C $temperature \
-    ISAT [expr {$fit(isat_pa) * 1e-12}] N_IDEAL $fit(n_ideal) \
+    ISAT [dict get $diode isat] N_IDEAL [dict get $diode n] \
     C_PUMP $pumpCapacitance DIVIDE $divide VA_CORE $gateAmplitude GM $gm GMD $gmd C_GATE $gateCapacitance \
     C_OUT $outputCapacitance]
 set command [list iverilog -g2012 -I [file join $root model] -o [file join $folder model.vvp]]
@@ -297,8 +256,8 @@ foreach name {vout_model_v f_model_mhz oscillating i_clamp_ua i_loads_ua} {
 puts [format "vout_err_pct = %.3f" [expr {100.0 * abs($model(vout_model_v) - $transistorOutput) / $transistorOutput}]]
 puts [format "vout_model_v = %.4f" $model(vout_model_v)]
 puts [format "vout_transistor_v = %.4f" $transistorOutput]
-puts [format "isat_pa = %.4g" $fit(isat_pa)]
-puts [format "n_ideal = %.4f" $fit(n_ideal)]
+puts [format "isat_pa = %.4g" [expr {[dict get $diode isat] * 1e12}]]
+puts [format "n_ideal = %.4f" [dict get $diode n]]
 puts [format "va_gate_v = %.4f" $gateAmplitude]
 puts [format "f_core_mhz = %.3f" [expr {$coreFrequency * 1e-6}]]
 puts [format "f_model_mhz = %.3f" $model(f_model_mhz)]

@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] measure raw.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure wave.tcl]
 
 namespace eval fit {
     variable usage "usage: tclsh model/fit.tcl \[-temp CELSIUS\] diode RAWFILE \[VMIN VMAX\]"
@@ -124,6 +125,68 @@ proc fit::diode {path {vmin 0.05} {vmax 0.20} {temp 27}} {
         set sumSquares [expr {$sumSquares + $residual * $residual}]
     }
     dict create isat $isat n $n points $count rms [expr {sqrt($sumSquares / $count)}]
+}
+
+# The slope of y against x between the ends of a short sweep, for a device's
+# conductances.
+proc fit::slope {path xName yName} {
+    set wave [raw::read $path]
+    foreach name [list $xName $yName] {
+        if {[catch {raw::signal $wave $name} values]} {
+            fit::fail $path $values
+        }
+        lappend columns $values
+    }
+    lassign $columns x y
+    if {[llength $x] < 2 || [lindex $x end] == [lindex $x 0]} {
+        fit::fail $path "$xName does not sweep"
+    }
+    expr {([lindex $y end] - [lindex $y 0]) / ([lindex $x end] - [lindex $x 0])}
+}
+
+# Gate amplitude (half the swing, the mean of two gates) and frequency over
+# the last window of a transient.
+proc fit::ring {path gates window} {
+    set wave [raw::read $path]
+    if {[catch {raw::signal $wave time} time]} {
+        fit::fail $path $time
+    }
+    set stop [lindex $time end]
+    set start [expr {$stop - $window}]
+    set amplitudes {}
+    foreach gate $gates {
+        if {[catch {raw::signal $wave $gate} values]} {
+            fit::fail $path $values
+        }
+        if {[catch {wave::oscillation $time $values $values $start $stop} ring]} {
+            fit::fail $path "$gate does not oscillate: $ring"
+        }
+        lappend amplitudes [dict get $ring amplitude]
+        lappend frequencies [dict get $ring frequency]
+    }
+    set count [llength $gates]
+    dict create amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / $count}] \
+        frequency [expr {[tcl::mathop::+ {*}$frequencies] / $count}]
+}
+
+# Writes a DC curve as "x y" lines, the table format of the model's clamp and
+# loads.
+proc fit::curve {path xName yName output comment} {
+    set wave [raw::read $path]
+    foreach name [list $xName $yName] {
+        if {[catch {raw::signal $wave $name} values]} {
+            fit::fail $path $values
+        }
+        lappend columns $values
+    }
+    lassign $columns x y
+    set handle [open $output w]
+    puts $handle "# $comment"
+    foreach xValue $x yValue $y {
+        puts $handle [format "%.6g %.6e" $xValue $yValue]
+    }
+    close $handle
+    llength $x
 }
 
 proc fit::main {arguments} {

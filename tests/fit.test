@@ -141,4 +141,29 @@ test fit-20 {bad usage prints the usage line} -body {
     lsort -unique $results
 } -result {{1 {} {usage: tclsh model/fit.tcl [-temp CELSIUS] diode RAWFILE [VMIN VMAX]}}}
 
+# BLOCK RUNS
+test fit-21 {the gate amplitude and frequency of a sine pair} -body {
+    set ring [fit::ring [file join $cases ring_20mhz.raw] {v(g1) v(g2)} 1e-6]
+    list [within [dict get $ring amplitude] 0.35 0.002] [within [dict get $ring frequency] 20e6 0.002]
+} -result {1 1}
+
+test fit-22 {a gate missing from the raw file is an error} -body {
+    catch {fit::ring [file join $cases ring_20mhz.raw] {v(g1) v(g3)} 1e-6} message
+    string match *ring_20mhz.raw:* $message
+} -result 1
+
+test fit-23 {the slope of a device sweep} -body {
+    within [fit::slope [file join $cases device_line.raw] v(gate) id] 1.5e-3 1e-9
+} -result 1
+
+test fit-24 {a DC curve written as a table of the model} -body {
+    set table [file join [temporaryDirectory] device_line.txt]
+    set count [fit::curve [file join $cases device_line.raw] v(gate) id $table "test table"]
+    set handle [open $table]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    file delete $table
+    list $count [lindex $lines 0] [llength [lindex $lines 2]] [within [lindex $lines 2 1] 1e-3 1e-6]
+} -result {3 {# test table} 2 1}
+
 cleanupTests

@@ -293,3 +293,13 @@ close $handle
 set handle [open [file join $folder diode_bad_count.raw] wb]
 puts -nonewline $handle [regsub {No\. Points: \d+} $whole {No. Points: many}]
 close $handle
+
+# RING: two gates 180 degrees apart, 0.35 V around 0.25 V at 20 MHz, for 2 us
+set time [samples 2e-6 0.5e-9 {set t}]
+write_raw [file join $folder ring_20mhz.raw] {time v(g1) v(g2)} [list $time \
+    [lmap t $time {expr {0.25 + 0.35 * sin(6.283185307179586 * 20e6 * $t)}}] \
+    [lmap t $time {expr {0.25 - 0.35 * sin(6.283185307179586 * 20e6 * $t)}}]]
+
+# DEVICE: drain current 1 mA + 1.5 mS (vg - 0.2 V) over three points
+write_raw [file join $folder device_line.raw] {v(gate) id} [list {0.195 0.2 0.205} \
+    [lmap v {0.195 0.2 0.205} {expr {1e-3 + 1.5e-3 * ($v - 0.2)}}]]
