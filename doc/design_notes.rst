@@ -458,3 +458,35 @@ The native rings sat too close to the diode's n-well
    Magic wants 0.825 um from MV diffusion to a thin-oxide n-well (hvi.5 with
    nsd/psd.5). With 1.0 um between M2's ring and M1's, the n-well's 0.18 um
    overhang left 0.82 um. The gap is now 1.1 um.
+
+Model
+-----
+
+The Dickson equation alone read 10 % high at slow_cold
+   Equation 4.25 with the fitted diode and the node amplitude gave 1.52 V at
+   slow_cold and 200 mV against 1.388 V from the transistors (a scratch
+   evaluation with the inputs of the slow_cold model bench). The equation
+   holds every node still through each half-cycle, while each 1.8 pF pump
+   capacitor passes I_L / f per cycle, about 60 mV at 2.4 uA and 20 MHz, so
+   eight stages lose close to 0.45 V. The pump now subtracts that
+   charge-transfer loss, with each node's total capacitance taken as the
+   pump capacitor over the measured swing division (0.88). The error fell to
+   1 to 2 % at the three corners.
+
+A plain line through ln(id) missed the diode's Isat by 15 %
+   Near 0.05 V the Shockley -1 term still changes the current by about
+   20 %, so a straight-line fit of ln(id) against vd read Isat 14 to 17 %
+   and n about 3 % off on synthetic diodes (tests/fit.test). fit.tcl now
+   divides the -1 term out with the last n and fits again until n settles.
+   On the drawn diode at tt that moved the fit from 26.9 pA and 1.072 to
+   31.25 pA and 1.0996.
+
+The ring frequency of equation 2.18 is 14 to 18 % high
+   With the gate node's capacitance from the AC run (1.66 to 1.75 pF with
+   the pad) the equation gives 22.9 to 23.0 MHz against 19.4 to 20.1 MHz in
+   the core transients (model bench, three corners). The thesis's stage
+   has no drain capacitance, while each drain carries 1 pF of pad and the
+   device's own, and the gate capacitance is taken before the ring starts,
+   while the running gates swing into strong inversion. Not changed: the
+   pump takes the model's own frequency, which lowers its charge loss by
+   about 15 % and raises the model's output by about 1 %.

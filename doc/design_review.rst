@@ -225,9 +225,15 @@ another run. The worst value over the corners that the row covers is given.
      - The real-number model has no clamp and no reference or comparator
        load.
      - model_8pct fails at tt and fast_hot
-     - The model will carry the clamp's DC curve and the measured loads.
-     - Not built in this release: model_8pct, the model and its fault are
-       listed in signoff/pending.
+     - The model carries the clamp's DC curve and the reference and
+       comparator supply current as tables, taken from DC sweeps at each
+       corner. Isat and n are fitted from the DC sweep of the drawn pump
+       diode alone.
+     - model bench, row model_8pct: 0.478 % at tt, 1.905 % at slow_cold,
+       1.021 % at fast_hot, met. tests/fit.test (synthetic diodes recovered,
+       swapped sign and axis, missing and garbled raw files refused) and
+       make model-test. Fault pump_pwell_source caught by row
+       diode_ideality.
    * - C9
      - Input power has 1.5 % margin at tt on the schematic.
      - pin_60uw after extraction

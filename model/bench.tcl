@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -228,28 +229,16 @@ set parameters [dict create \
     ISAT [dict get $diode isat] N_IDEAL [dict get $diode n] \
     C_PUMP $pumpCapacitance DIVIDE $divide VA_CORE $gateAmplitude GM $gm GMD $gmd C_GATE $gateCapacitance \
     C_OUT $outputCapacitance]
-set command [list iverilog -g2012 -I [file join $root model] -o [file join $folder model.vvp]]
+dict set parameters CLAMP_FILE $clampTable
+dict set parameters LOADS_FILE $loadsTable
+set handle [open [file join $folder parameters.txt] w]
 dict for {name value} $parameters {
-    lappend command -Pmodel_run.$name=$value
+    puts $handle "$name $value"
 }
-lappend command -Pmodel_run.CLAMP_FILE=\"$clampTable\" -Pmodel_run.LOADS_FILE=\"$loadsTable\"
-foreach source {copstart_math esro dickson clamp loads copstart_model tb/model_run} {
-    lappend command [file join $root model $source.sv]
-}
-if {[catch {exec {*}$command 2>@1} message]} {
-    fail "iverilog: $message"
-}
-if {[catch {exec vvp -n [file join $folder model.vvp] 2>@1} modelOutput]} {
-    fail "model run failed: $modelOutput"
-}
-set handle [open [file join $folder model.log] w]
-puts $handle $modelOutput
 close $handle
+set figures [step {model::run $parameters $folder}]
 foreach name {vout_model_v f_model_mhz oscillating i_clamp_ua i_loads_ua} {
-    if {![regexp -line "^$name = (\\S+)$" $modelOutput -> value] || ![string is double -strict $value]} {
-        fail "the model printed no $name"
-    }
-    set model($name) $value
+    set model($name) [dict get $figures $name]
 }
 
 # FIGURES

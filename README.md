@@ -74,7 +74,7 @@ and clamp from their layouts with the reference and pgcomp as schematics.
 | main_tt: output from a 200 mV step | 1.0 V or more | 1.451 V | extracted core | startup, tt, 200 mV | 45 % | met |
 | main_pg: pg at the end of the start-up | 0.9 V or more | 1.050 V | extracted core | startup, slow_cold, 200 mV | 17 % | met |
 | ref_start: reference error when the comparator decides | 2 % or less | 1.549 % | extracted core | startup, fast_hot, 200 mV | 23 % | met |
-| model_8pct: model against transistors | 8 % or less | none, no model yet | | | | pending |
+| model_8pct: model against transistors | 8 % or less | 1.905 % | model against extracted core | model, slow_cold, 200 mV | 76 % | met |
 | start_100mv (stretch): output from 100 mV | 0.30 V or more | 0.012 V | extracted core | startup, tt, 100 mV | | unmet, gates nothing |
 | pce_5pct (stretch): efficiency at 200 mV and 1 uA | 5 % or more | 2.53 % | extracted core | startup, tt, 200 mV | | unmet, gates nothing |
 
@@ -115,6 +115,8 @@ Two binding rows have less than 10 % margin:
 | esro_standing (core): standing current of one stage | 190 uA or less | 168.0 uA | extracted | esro, tt | met |
 | antiphase_high_rc (crossings) | 160 to 200 degrees | 180.8 to 186.6 | extracted core | startup, ff 70 C high R and C, both tanks | met |
 | vmax_highest (crossings) | 1.8 V or less | 1.730 V | extracted core | noload, sf 0 C, 250 mV | met |
+| diode_ideality: fitted ideality of the drawn pump diode | 1.0 to 1.2 | 1.0871 to 1.1316 | extracted | model, all corners | met |
+| diode_isat: fitted saturation current of the drawn pump diode | 0.5 to 5000 pA | 1.956 to 744.3 pA | extracted | model, slow_cold and fast_hot | met |
 | clamp_onset_skew (crossings) | 1.3 V or more | 1.260 V | extracted | clampramp, fs 70 C | pending |
 | pg_rise_skew (crossings) | 0.80 to 0.95 V | 0.708 V | schematic | pg, fs 70 C | pending |
 
@@ -131,8 +133,7 @@ rerun alone with ngspice).
 |---|---|---|
 | tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_hyst (signoff/copstart.toml) |
 | tests/faults/pump_gate_index.patch | pump capacitor k drawn on gate (k mod 4) + 1, one bus off | LVS of the pump (signoff/core.toml) |
-
-The fault that must move a figure of the model comes with the model.
+| tests/faults/pump_pwell_source.patch | every pump diode's p-well strapped to its cathode instead of its anode | spec:diode_ideality (signoff/copstart.toml), through the model's fitted ideality |
 
 ## Benches
 
@@ -149,14 +150,72 @@ script in measure/ reads it and prints the figures.
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
 | esro | every gate and drain held at the input | stage_ua |
+| model | command bench (model/bench.tcl), described below | vout_err_pct, vout_model_v, vout_transistor_v, isat_pa, n_ideal, va_gate_v, f_core_mhz, f_model_mhz, oscillating, divide, c_pump_pf, c_gate_pf, gm_us, gmd_us, i_clamp_model_ua, i_loads_model_ua |
+
+## Real-number model
+
+model/ holds a real-number SystemVerilog model of the converter for chip
+simulations, one block a file, with real-valued ports. It runs in Icarus
+Verilog (`iverilog -g2012`). The equations are those of M. B. Machado,
+"Ultra-Low-Voltage Oscillators with Application to Energy Harvesting
+Circuits" (doctoral thesis), and each line that implements one carries its
+number.
+
+| file | block |
+|---|---|
+| model/copstart_math.sv | I0 and I1 as power series, kT/q |
+| model/esro.sv | oscillation frequency (2.18) and start-up condition (2.20) of the four-stage ring; the gate amplitude is taken from the transistor core once the ring runs |
+| model/dickson.sv | pump output current for a sine swing (4.25), with the swing divided between each pump capacitor and its node's parasitic capacitance and the charge-transfer loss of the finite pump capacitors, and its input power (4.26) |
+| model/clamp.sv, model/loads.sv | the clamp's DC curve and the reference and comparator supply current, as tables |
+| model/copstart_model.sv | top: the blocks joined as on the die, integrating the 5 pF output |
+| model/tb/tb_copstart_model.sv | self-checking testbench against hand-worked values (`make model-test`) |
+| model/tb/model_run.sv | runner that the model bench compiles with the fitted parameters |
+| model/fit.tcl | diode fit and the other figures taken from the block runs |
+
+The model bench (model/bench.tcl, a command bench of signoff/copstart.toml)
+does this at each corner with 200 mV in, on the same netlist as the other
+benches (extracted core):
+
+1. A DC sweep of the drawn pump's first diode, with the later nodes
+   grounded and the deep n-well at 1.8 V. fit.tcl fits Isat and n by least
+   squares on ln(id) from 0.05 to 0.20 V, with the Shockley -1 term divided
+   out.
+2. The ring device's gm and drain conductance at VGS = VDS = vin, from 5 mV
+   steps of the esro's gates and drains.
+3. DC sweeps of the clamp and of the reference with the comparator, written
+   as the model's tables.
+4. A 20 us transient of the core with its tank, 5 pF and 1 uA, for the gate
+   amplitude and frequency.
+5. An AC run with the gates driven in antiphase at that frequency, for the
+   gate node's capacitance (plus the 1 pF pad), the pump node swing over the
+   gate swing, and the pump capacitor's value at the corner.
+6. The startup bench itself, for the transistors' output (mean over the
+   last 1 us).
+7. The model in Icarus with those parameters, run until the output settles.
+
+| corner | transistors | model | vout_err_pct | Isat | n | gate amplitude | f core | f model (2.18) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4507 V | 1.4576 V | 0.478 % | 31.25 pA | 1.0996 | 0.377 V | 19.70 MHz | 23.04 MHz |
+| slow_cold | 1.3881 V | 1.4145 V | 1.905 % | 1.956 pA | 1.0871 | 0.383 V | 20.10 MHz | 22.89 MHz |
+| fast_hot | 1.4334 V | 1.4480 V | 1.021 % | 744.3 pA | 1.1316 | 0.371 V | 19.44 MHz | 23.00 MHz |
+
+The figures are from `signoff sim signoff/copstart.toml model` at each
+corner. A whole model bench takes about 65 s of one thread, most of it the
+two 20 us transients. The model's frequency is 14 to 18 % above the core's,
+because the thesis's stage has no drain capacitance and the gate capacitance
+is taken at the operating point before the ring starts. The pump takes the
+model's own frequency. In the model the clamp sinks 1.1 to 1.7 uA at the
+operating point, so the clamp's steep curve holds the output near its knee
+at every corner.
 
 ## Commands
 
 ```
 make sim       # start-up transient of the whole converter at tt
 make layout    # build/layout/CELL.gds of esro, pump and clamp
-make test      # netlists, layouts, measurement tests, signoff run on every configuration, signoff/pending
+make test      # netlists, layouts, measurement and fit tests, model testbench, signoff run on every configuration, signoff/pending
 make pictures  # doc/layout_CELL.png from the layouts
+make model-test # the model's self-checking testbench in Icarus
 ```
 
 `make test-measure` runs only the tcltest suites of the measurement scripts
@@ -169,8 +228,8 @@ tests need and runs `make test`. The crossing record is rerun with
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, tclsh 8.6 with
-tcltest, the SKY130 kit (sky130A under `PDK_ROOT`) and `signoff`, the
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+tclsh 8.6 with tcltest, the SKY130 kit (sky130A under `PDK_ROOT`) and `signoff`, the
 sign-off command installed on the build machine. `make pictures` also needs
 a Python with KLayout's module (`PYTHON_EXE`). `signoff run` runs the
 project's benches at the corners of signoff/copstart.limits.toml and holds
