@@ -12,7 +12,7 @@ PICTURES := $(LAYOUT_CELLS:%=doc/layout_%.png)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout pictures sim test test-measure clean
+.PHONY: all netlist layout pictures sim test test-measure clean record record-vin record-load record-pg plots
 
 all: netlist
 
@@ -56,6 +56,57 @@ doc/layout_%.png: build/layout/%.gds tools/generate_layout_picture.py
 # SIMULATION
 sim: netlist
 	signoff sim signoff/copstart.toml startup --corner tt
+
+# RECORDS
+# Sweeps of the converter for the datasheet, run outside CI. signoff sim
+# exits 1 when any point of a sweep misses a row, so its status is left to
+# tools/record.tcl, which keeps the misses in the CSV and fails on a run that
+# failed. Each sweep writes its log last, so an interrupted one is rerun.
+RECORD_CORNERS := tt,slow_cold,fast_hot
+RECORD_VDD := 0.100,0.125,0.150,0.175,0.200,0.225,0.250
+RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
+RECORD_SAMPLES := 30
+RECORD_JOBS := 3
+RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
+	$(wildcard spice/*.spice measure/*.tcl)
+SIGNOFF_SIM := signoff sim signoff/copstart.toml
+
+record: record-vin record-load record-pg
+
+build/record/vin.log: bench/startup.sp $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=$(RECORD_VDD) \
+		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/vin > $@.part 2>&1 || true
+	@mv $@.part $@
+
+build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=0.2 --at iload=$(RECORD_LOADS) \
+		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
+	@mv $@.part $@
+
+build/record/pg.log: bench/pg.sp $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF_SIM) pg --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) --at weak=0 \
+		-j $(RECORD_JOBS) --out build/record/pg > $@.part 2>&1 || true
+	@mv $@.part $@
+
+# The generators run every time, so a failed run keeps failing the target.
+record-vin: build/record/vin.log
+	tclsh tools/record.tcl vin $< record/vout_vs_vin.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_VDD)
+
+record-load: build/record/load.log
+	tclsh tools/record.tcl load $< record/vout_vs_load.csv corners=$(RECORD_CORNERS) iload=$(RECORD_LOADS)
+
+record-pg: build/record/pg.log
+	tclsh tools/record.tcl pg $< record/pg_thresholds.csv corners=$(RECORD_CORNERS) samples=$(RECORD_SAMPLES)
+
+# PLOTS
+# ngspice draws the datasheet's curves through gnuplot from the records and
+# from the start-up raw files that record-vin leaves in build/record/vin.
+plots: record
+	@command -v gnuplot > /dev/null || apt-get install -y -qq gnuplot-nox > /dev/null
+	tclsh tools/plots.tcl
 
 # TESTS
 test-measure:
