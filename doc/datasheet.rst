@@ -1,0 +1,578 @@
+copstart datasheet (draft)
+==========================
+
+copstart is a cold-start boost converter for SKY130. It runs from a
+body-worn thermoelectric generator of 150 to 250 mV behind 5 ohm and builds
+an unregulated rail of at least 1.0 V at 1 uA, from which a
+microcontroller's own converter can take over. A power-good output rises
+once the rail is usable.
+
+An enhanced swing ring oscillator (ESRO) of four native NMOS stages runs
+from the generator. Each stage has a drain inductor L1 to the input and a
+gate inductor L2 to the next stage, so the gates swing well above the
+input. The eight inductors are off chip. The gates drive a nine-diode
+Dickson pump, which lifts the output. A MOS-only reference and a hysteretic
+power-good comparator run from the output, and a shunt clamp holds the
+output below the thin-oxide limit.
+
+Block diagram
+-------------
+
+::
+
+   generator (0.15 to 0.25 V, 5 ohm)
+      |
+     vin ---+--- L1 x4 (off chip) ---> d1..d4 ---- esro (4 x nfet_03v3_nvt)
+            |                            |
+            |                            +-- L2 x4 (off chip), dk to gk+1, d4 to g1
+            |                            v
+            |                          g1..g4 ---> pump (8 x cap_mim_m3_1)
+            |                                         |
+            +---------------------------------> 9 x nfet_01v8_lvt diodes ---> vout
+                                                                                |
+                                          clamp <-------------------------------+
+                                          reference (vref, ibias, ready) <------+
+                                          pgcomp (divider, comparator) ---------+---> pg
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - pin
+     - type
+     - function
+   * - vin
+     - power in
+     - Generator input, and the common node of the four L1 inductors.
+   * - vout
+     - power out
+     - Unregulated output rail. It supplies the reference and pgcomp on
+       the die.
+   * - pg
+     - output
+     - Power-good, high (at vout) once the output has crossed the rising
+       threshold and the reference has settled.
+   * - d1, d2, d3, d4
+     - analog
+     - Ring drains. L1 from vin, and L2 to the next gate.
+   * - g1, g2, g3, g4
+     - analog
+     - Ring gates and pump drive. L2 from the previous drain (d4 to g1).
+   * - vss
+     - ground
+     - Ground of the generator, the die and the load.
+
+Operating conditions
+--------------------
+
+Every figure below holds under these conditions unless its row names
+others. They are the conditions of the benches in bench/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - condition
+     - range
+     - note
+   * - generator open-circuit voltage
+     - 0.15 to 0.25 V
+     - stepped in 100 ns in the benches
+   * - generator source resistance
+     - 5 ohm
+     -
+   * - temperature
+     - 0 to 70 C
+     - 27 C at tt
+   * - load on vout
+     - 0 to 1 uA, with 5 pF
+     - the load fades out below 0.1 V
+   * - load on pg
+     - 6 pF
+     - 1 pF of pad and 5 pF of receiver
+   * - pad and board on d1..d4 and g1..g4
+     - 1 pF per pin
+     - the parts' own capacitance adds to it
+   * - inductors
+     - L1 = 9 uH, L2 = 18 uH
+     - see "Inductors" below
+
+The corners are those of signoff/copstart.limits.toml: tt (tt, 27 C,
+typical R and C), slow_cold (ss, 0 C, high R and C) and fast_hot (ff, 70 C,
+low R and C). Each corner is run at every input that a row names.
+
+Electrical characteristics
+--------------------------
+
+The source column says which netlist gave the figure. "extracted core" is
+the esro, pump and clamp from their layouts (capacitance only) with the
+reference and pgcomp as schematics and the estimated loads of the joining
+routes in spice/core.spice. "extracted" is one drawn block alone. The run
+column names the bench, the corner and the input. Runs marked "make test"
+are the sign-off runs (``signoff run`` on signoff/copstart.toml and
+signoff/core.toml, whose figures are also in README.md), and each figure is
+the worst over the corners and samples of its row. Runs marked "make
+record-vin", "make record-load" or "make record-pg" are the sweeps in
+record/.
+
+.. list-table:: Output and input
+   :header-rows: 1
+   :widths: 24 14 12 14 12 12 22
+
+   * - parameter
+     - conditions
+     - limit
+     - figure
+     - corner
+     - source
+     - run
+   * - output from 150 mV
+     - 1 uA, mean over the last 1 us of 60 us
+     - 0.45 V or more
+     - 0.659 V
+     - slow_cold
+     - extracted core
+     - startup, 150 mV (make test)
+   * - output at 200 mV
+     - 1 uA, mean over the last 1 us of 20 us
+     - 1.0 V or more
+     - 1.388 V
+     - slow_cold
+     - extracted core
+     - startup, 200 mV (make test)
+   * - time to 0.9 V after the input step
+     - 200 mV, 1 uA and 5 pF
+     - 4 us or less
+     - 3.554 us
+     - slow_cold
+     - extracted core
+     - startup, 200 mV (make test)
+   * - highest unloaded output
+     - 250 mV, no load, 30 us
+     - 1.8 V or less
+     - 1.568 V
+     - tt
+     - extracted core
+     - noload, 250 mV (make test)
+   * - input power
+     - 200 mV, 1 uA
+     - 60 uW or less at tt
+     - 57.25 uW
+     - tt
+     - extracted core
+     - startup, 200 mV (make test)
+   * - efficiency (stretch goal, unmet)
+     - 200 mV, 1 uA
+     - 5 % or more at tt
+     - 2.53 %
+     - tt
+     - extracted core
+     - startup, 200 mV (make test)
+   * - output from 100 mV (stretch goal, unmet)
+     - 1 uA
+     - 0.30 V or more at tt
+     - 0.012 V
+     - tt
+     - extracted core
+     - startup, 100 mV (make test)
+   * - oscillation frequency
+     - 100 to 250 mV, 1 uA
+     - none
+     - 17.70 to 21.80 MHz
+     - all three
+     - extracted core
+     - startup, 21 runs (make record-vin)
+   * - phase from g1 to g2
+     - 150, 200 and 250 mV
+     - 160 to 200 degrees
+     - 182.0 to 183.7 degrees
+     - all three
+     - extracted core
+     - startup (make test)
+   * - gate amplitude
+     - 100 to 250 mV, 1 uA
+     - none
+     - 0.209 to 0.449 V
+     - all three
+     - extracted core
+     - startup, 21 runs (make record-vin)
+
+.. list-table:: Power-good and reference
+   :header-rows: 1
+   :widths: 24 14 12 14 12 12 22
+
+   * - parameter
+     - conditions
+     - limit
+     - figure
+     - corner
+     - source
+     - run
+   * - rising threshold
+     - 0.01 V/us ramp, 30 mismatch samples a corner
+     - 0.80 to 0.95 V
+     - 0.818 to 0.904 V
+     - fast_hot (low end)
+     - schematic
+     - pg (make test, and make record-pg)
+   * - falling threshold
+     - as above
+     - none
+     - 0.607 to 0.739 V
+     - slow_cold (low end)
+     - schematic
+     - pg (make record-pg)
+   * - hysteresis
+     - as above
+     - 50 mV or more
+     - 130 to 278 mV
+     - fast_hot (low end)
+     - schematic
+     - pg (make test, and make record-pg)
+   * - output when pg first rises
+     - start-up at 200 mV
+     - 0.80 V or more
+     - 1.317 V
+     - fast_hot
+     - extracted core
+     - startup, 200 mV (make test)
+   * - pg at the end of the start-up
+     - 200 mV, 20 us
+     - 0.9 V or more
+     - 1.050 V
+     - slow_cold
+     - extracted core
+     - startup, 200 mV (make test)
+   * - pg edges in the start-up
+     - 200 mV
+     - exactly 1
+     - 1
+     - all three
+     - extracted core
+     - startup, 200 mV (make test)
+   * - pg high while the output is below 0.80 V (unmet, listed in signoff/pending)
+     - 150 mV, 60 us
+     - 0 us
+     - 5.36 us
+     - fast_hot
+     - extracted core
+     - startup, 150 mV (make test)
+   * - pg edge, 10 to 90 % of vout
+     - 200 to 250 mV, 1 uA, 6 pF
+     - none
+     - 9.98 to 12.24 us
+     - tt, fast_hot
+     - extracted core
+     - startup (make record-vin)
+   * - reference error when the comparator decides
+     - start-up at 200 mV
+     - 2 % or less
+     - 1.549 %
+     - fast_hot
+     - extracted core
+     - startup, 200 mV (make test)
+
+.. list-table:: Clamp
+   :header-rows: 1
+   :widths: 24 14 12 14 12 12 22
+
+   * - parameter
+     - conditions
+     - limit
+     - figure
+     - corner
+     - source
+     - run
+   * - clamp current at 1.0 V
+     - DC sweep of vout
+     - 100 nA or less
+     - 57.5 nA
+     - fast_hot
+     - extracted
+     - clamp (make test)
+   * - output at which the clamp sinks 1 uA
+     - 0.1 V/us ramp with 40 mV of 40 MHz ripple
+     - 1.3 V or more
+     - 1.403 V
+     - fast_hot
+     - extracted
+     - clampramp (make test)
+
+Output against input and load
+-----------------------------
+
+These are the sweeps of record/vout_vs_vin.csv and record/vout_vs_load.csv
+(startup bench, extracted core). The output is the mean over the last 1 us
+of the run, which lasts 60 us at 150 mV and below and 20 us above. At
+175 mV, and at 2 and 4 uA, the output is still rising by a few percent at
+the end of the run, so those figures are lower bounds of the settled
+output.
+
+.. list-table:: Output (V) at 1 uA (make record-vin)
+   :header-rows: 1
+
+   * - input
+     - tt
+     - slow_cold
+     - fast_hot
+     - input power at tt
+   * - 100 mV
+     - 0.012
+     - 0.004
+     - 0.031
+     - 10.5 uW
+   * - 125 mV
+     - 0.229
+     - 0.025
+     - 0.506
+     - 18.6 uW
+   * - 150 mV
+     - 0.831
+     - 0.659
+     - 1.027
+     - 27.8 uW
+   * - 175 mV
+     - 1.248
+     - 1.006
+     - 1.308
+     - 40.1 uW
+   * - 200 mV
+     - 1.451
+     - 1.388
+     - 1.433
+     - 57.3 uW
+   * - 225 mV
+     - 1.492
+     - 1.445
+     - 1.478
+     - 80.6 uW
+   * - 250 mV
+     - 1.523
+     - 1.479
+     - 1.511
+     - 111.8 uW
+
+.. list-table:: Output (V) at 200 mV (make record-load)
+   :header-rows: 1
+
+   * - load
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0
+     - 1.481
+     - 1.432
+     - 1.466
+   * - 1 uA
+     - 1.451
+     - 1.388
+     - 1.433
+   * - 2 uA
+     - 1.362
+     - 1.129
+     - 1.359
+   * - 4 uA
+     - 0.668
+     - 0.378
+     - 0.728
+   * - 6 uA
+     - 0.047
+     - 0.030
+     - 0.110
+   * - 10 uA
+     - 0.020
+     - 0.015
+     - 0.024
+
+The converter is meant for 1 uA. It holds more than 1.1 V up to 2 uA at
+every corner and collapses between 2 and 4 uA, where pg never rises.
+
+.. list-table:: Power-good thresholds over 30 mismatch samples (make record-pg)
+   :header-rows: 1
+
+   * - corner
+     - rising (V)
+     - falling (V)
+     - hysteresis (V)
+   * - tt
+     - 0.842 to 0.888
+     - 0.678 to 0.739
+     - 0.149 to 0.175
+   * - slow_cold
+     - 0.868 to 0.904
+     - 0.607 to 0.713
+     - 0.174 to 0.278
+   * - fast_hot
+     - 0.818 to 0.866
+     - 0.679 to 0.731
+     - 0.130 to 0.148
+
+Typical curves
+--------------
+
+Every curve is drawn by ``make plots`` (tools/plots.tcl) through ngspice's
+gnuplot command, from the record CSVs and the raw files of the record runs.
+
+.. figure:: plot_startup.png
+
+   Output after a 200 mV step with 1 uA and 5 pF, at the three corners.
+   startup bench, extracted core, runs of make record-vin at 200 mV. The
+   output dips where pg starts to charge its 6 pF pin from it, at 3 to
+   5 us at tt and fast_hot and near 11 us at slow_cold.
+
+.. figure:: plot_vout_vin.png
+
+   Output against the generator voltage at 1 uA, at the three corners.
+   startup bench, extracted core, make record-vin.
+
+.. figure:: plot_pin_vin.png
+
+   Input power against the generator voltage at 1 uA, at the three
+   corners. startup bench, extracted core, make record-vin.
+
+.. figure:: plot_pce_vin.png
+
+   Load power over input power against the generator voltage at 1 uA, at
+   the three corners. startup bench, extracted core, make record-vin.
+
+.. figure:: plot_vout_load.png
+
+   Output against the load at 200 mV, at the three corners. startup bench,
+   extracted core, make record-load.
+
+.. figure:: plot_pg.png
+
+   Rising and falling thresholds of pg for each of the 30 mismatch
+   samples, at the three corners. pg bench (0.01 V/us ramp), schematic,
+   make record-pg.
+
+Layout
+------
+
+The esro, pump and clamp are drawn by Magic Tcl scripts in layout/ and are
+clean in Magic's and KLayout's DRC and match their LVS netlists
+(signoff/core.toml). The pictures are drawn from build/layout/CELL.gds by
+``make pictures``. The reference and pgcomp are not drawn yet.
+
+.. figure:: layout_esro.png
+
+   esro (layout/esro.tcl)
+
+.. figure:: layout_pump.png
+
+   pump (layout/pump.tcl)
+
+.. figure:: layout_clamp.png
+
+   clamp (layout/clamp.tcl)
+
+Application information
+-----------------------
+
+Inductors
+~~~~~~~~~
+
+Eight inductors sit next to the die (spice/tank.spice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+     - from
+     - to
+   * - L1, four
+     - 9 uH
+     - vin
+     - d1, d2, d3, d4
+   * - L2, four
+     - 18 uH
+     - dk
+     - gk+1 (d4 to g1)
+
+The ring runs at 17.7 to 21.8 MHz over the corners and inputs (make
+record-vin). The simulations model each inductor with a Q that peaks at 8
+at 20 MHz, so the parts need a Q of 8 or more over that range. Parts with
+less Q have not been simulated, and less Q leaves less loop gain for the
+start-up at slow_cold and 150 mV.
+
+The parts' Q must not rise much above this near the quadrature frequency.
+In the first cut the ring left its wanted antiphase mode for quadrature, at
+265 degrees and 33 MHz (fast_hot, 250 mV), and a part whose Q rises with
+frequency favours that mode. The mode rows were therefore also run with a
+tank whose loss is all in series, which gives Q = 8 at 20 MHz and Q = 13
+near 33 MHz (rows antiphase_series_tank and
+antiphase_slow_start_series_tank at fast_hot, 181.3 to 185.8 degrees, make
+test, see doc/design_review.rst, C1 and C2). Parts with more than about
+Q 13 near 33 MHz have not been simulated, so Q 13 there is the limit.
+Together with Q 8 at 20 MHz this sets a window. With series loss alone Q
+rises in proportion to frequency, so a part with much more than Q 8 at
+20 MHz can exceed 13 at 33 MHz.
+
+The self-resonant frequency of every part should be 100 MHz or more. This
+is a design guideline, not a simulated figure. The models have no
+self-resonance, and each part's own capacitance adds to the 1 pF of pad
+and board on its pins, which lowers the oscillation frequency and moves Q
+and the mode balance away from what was simulated. We take three times the
+highest frequency at which the ring has been seen to run (33 MHz in
+quadrature), which keeps the parts inductive with little added capacitance
+at every frequency the ring can take. At 100 MHz this means a self
+capacitance under about 0.28 pF for L1 and 0.14 pF for L2. A part with a
+lower self-resonance can be checked by adding its capacitance to the pin
+capacitors of spice/tank.spice and rerunning the startup and modestart
+benches.
+
+Power-good
+~~~~~~~~~~
+
+pg swings from vss to vout, so its high level follows the rail, not the
+receiver's own supply. Its pull-up is a switch and a 0.85 Mohm poly
+resistor, which charges the 6 pF pin as an RC of about 5 us. In the
+start-up at 200 to 250 mV pg took 9.98 to 12.24 us from 10 to 90 % of vout
+at tt and fast_hot (pg_edge_us in record/vout_vs_vin.csv, make record-vin).
+At slow_cold it had reached only 76 % of vout at the end of the 20 us run
+at 200 mV (pg_v 1.050 V against 1.388 V). The receiver must therefore have
+a Schmitt-trigger input supplied from vout. A plain CMOS input would draw
+crowbar current through an edge of several microseconds and could toggle
+on the pump ripple of vout.
+
+At 150 mV the output settles within tens of mV of the rising threshold.
+When pg rises there, charging the pin droops the output below 0.80 V while
+the hysteresis holds pg high, for up to 5.36 us at fast_hot (row pg_early,
+startup at 150 mV, make test). A receiver that acts on pg at once can
+therefore see it high on a rail below 0.80 V at the lowest input.
+
+Known limits
+~~~~~~~~~~~~
+
+These are listed in signoff/pending with their records.
+
+- At the fs, 70 C crossing the clamp first sinks 1 uA at 1.260 V on the
+  rippled ramp, under the 1.3 V row (clampramp, extracted clamp,
+  doc/crossings.rst). The converter still gives 1.285 V from 200 mV there.
+- At the same crossing pg rises at 0.708 V on the 0.01 V/us ramp, under
+  the 0.80 V row (pg bench, schematic, doc/crossings.rst), while a scratch
+  start-up run at 200 mV there gave its one edge at 1.06 V.
+- The thresholds are read on a 0.01 V/us ramp. The comparator takes 1.2 to
+  2.6 us to decide, and on a ramp ten times slower the rising threshold
+  reads 25 to 48 mV lower (doc/design_review.rst, C5).
+
+Not covered in this release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- There is no logic in this release, so there is no logic bench, no reset
+  test and no OpenROAD flow.
+- The output is not regulated, and there is no hand-over to the
+  microcontroller's converter. Both come later.
+- The reference and pgcomp are simulated from their schematics, as they are
+  not drawn yet.
+
+Model
+-----
+
+*This section is left for the real-number model.*
+
+model figures follow from the model bench

@@ -141,7 +141,7 @@ script in measure/ reads it and prints the figures.
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a 1 uA sink on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
 | pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, then 0.01 V/us to 1.05 V and back to 0.5 V; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA, slow = 1 ramps at 0.001 V/us | rise_v, fall_v, hyst_v, pg_edges, ready_err_pct |
@@ -157,9 +157,18 @@ make sim       # start-up transient of the whole converter at tt
 make layout    # build/layout/CELL.gds of esro, pump and clamp
 make test      # netlists, layouts, measurement tests, signoff run on every configuration, signoff/pending
 make pictures  # doc/layout_CELL.png from the layouts
+make record    # sweeps of output, input power and pg thresholds into record/
+make plots     # doc/plot_*.png for the datasheet, from the records
 ```
 
 `make test-measure` runs only the tcltest suites of the measurement scripts.
+`make record` runs three sweeps with `signoff sim` outside CI, three
+simulations at a time: the start-up of the extracted core against input at
+the three corners (7 minutes), against load at 200 mV (4 minutes) and the
+pg thresholds over 30 mismatch samples a corner (1 minute). tools/record.tcl
+writes one row per run to record/*.csv, keeps the runs that miss a limit,
+and fails the target when a run failed. `make plots` draws the datasheet's
+curves (doc/datasheet.rst) from those records and their raw files.
 `make netlist` writes the simulation netlists to build/xschem/ and the LVS
 netlists (without the estimated loads) to build/lvs/. Netlists, GDS and
 extraction output are never committed. `bash .ci/run` installs what the
@@ -190,7 +199,6 @@ g1..g4.
 
 The simulations model each inductor with a Q that peaks at 8 at 20 MHz and
 has no self-resonance (the mode rows also run with a tank whose loss is all
-in series, so Q rises to about 13 at the 33 MHz quadrature frequency), with 1 pF of pad and board on every pin. The parts'
-own capacitance adds to that 1 pF and lowers the frequency, so their
-self-resonant frequency must lie well above the oscillation, at 60 MHz or
-more (under about 0.8 pF for L1 and 0.4 pF for L2).
+in series, so Q rises to about 13 at the 33 MHz quadrature frequency), with
+1 pF of pad and board on every pin. doc/datasheet.rst gives the Q window
+and the self-resonance that the parts need.
