@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MODEL_SOURCES := model/copstart_math.sv model/esro.sv model/dickson.sv model/clamp.sv \
 	model/loads.sv model/copstart_model.sv
 
-.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model plots
+.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model record-srf plots
 
 all: netlist
 
@@ -67,13 +67,15 @@ sim: netlist
 RECORD_CORNERS := tt,slow_cold,fast_hot
 RECORD_VDD := 0.100,0.125,0.150,0.175,0.200,0.225,0.250
 RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
+RECORD_SRF := 100e6,150e6,200e6,250e6,300e6
+RECORD_SRF_VDD := 0.150,0.200
 RECORD_SAMPLES := 30
 RECORD_JOBS := 3
 RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
 	$(wildcard spice/*.spice measure/*.tcl)
 SIGNOFF_SIM := signoff sim signoff/copstart.toml
 
-record: record-vin record-load record-pg record-model
+record: record-vin record-load record-pg record-model record-srf
 
 build/record/vin.log: bench/startup.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
@@ -85,6 +87,12 @@ build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
 	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=0.2 --at iload=$(RECORD_LOADS) \
 		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
+	@mv $@.part $@
+
+build/record/srf.log: bench/startup.sp $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=$(RECORD_SRF_VDD) --at tank_srf=$(RECORD_SRF) \
+		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/srf > $@.part 2>&1 || true
 	@mv $@.part $@
 
 build/record/pg.log: bench/pg.sp $(RECORD_INPUTS)
@@ -108,6 +116,9 @@ record-load: build/record/load.log
 
 record-model: build/record/model.log
 	tclsh tools/model_sweep.tcl record/model_vs_load.csv build/record/model/spec/model
+
+record-srf: build/record/srf.log
+	tclsh tools/record.tcl srf $< record/vout_vs_srf.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_SRF_VDD) srf=$(RECORD_SRF)
 
 record-pg: build/record/pg.log
 	tclsh tools/record.tcl pg $< record/pg_thresholds.csv corners=$(RECORD_CORNERS) samples=$(RECORD_SAMPLES)

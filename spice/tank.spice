@@ -1,4 +1,4 @@
-.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg series=0
+.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg series=0 srf=0
 * Each inductor is an ideal L with a series and a parallel resistor that each
 * give Q = 16 at f, so Q peaks at 8 at the typical oscillation frequency and is
 * lower at every other one.
@@ -9,6 +9,10 @@
 .param qs={series ? 8 : 16}
 .param rs1={w*l1/qs} rs2={w*l2/qs}
 .param rp1={series ? 1e12 : 16*w*l1} rp2={series ? 1e12 : 16*w*l2}
+* With srf > 0 each inductor also carries the self-capacitance that puts its
+* self-resonance at srf. It is zero by default.
+.param cs1={srf > 0 ? 1/(pow(6.2831853*srf, 2)*l1) : 0}
+.param cs2={srf > 0 ? 1/(pow(6.2831853*srf, 2)*l2) : 0}
 
 * DRAIN INDUCTORS L1
 la1 vin xa1 {l1}
@@ -24,6 +28,11 @@ la4 vin xa4 {l1}
 rsa4 xa4 d4 {rs1}
 rpa4 vin d4 {rp1}
 
+csa1 vin d1 {cs1}
+csa2 vin d2 {cs1}
+csa3 vin d3 {cs1}
+csa4 vin d4 {cs1}
+
 * GATE INDUCTORS L2
 lb1 d1 xb1 {l2}
 rsb1 xb1 g2 {rs2}
@@ -37,6 +46,10 @@ rpb3 d3 g4 {rp2}
 lb4 d4 xb4 {l2}
 rsb4 xb4 g1 {rs2}
 rpb4 d4 g1 {rp2}
+csb1 d1 g2 {cs2}
+csb2 d2 g3 {cs2}
+csb3 d3 g4 {cs2}
+csb4 d4 g1 {cs2}
 
 * PAD AND BOARD LOAD
 cd1 d1 vss 1p

@@ -18,6 +18,7 @@ set pgFigures {rise_v fall_v hyst_v pg_edges ready_err_pct}
 # under which its row applies.
 set startupLimits {
     {start_150mv vout_v 0.45 {} {[format %.3f $vdd] eq "0.150"}}
+    {rise_4us t09_us {} 4 {[format %.3f $vdd] eq "0.200" && [format %.2f $iload] eq "1.00"}}
     {vout_1ua vout_v 1.0 {} {[format %.3f $vdd] eq "0.200" && [format %.2f $iload] eq "1.00"}}
     {pin_60uw pin_uw {} 60 {$corner eq "tt" && [format %.3f $vdd] eq "0.200" && [format %.2f $iload] eq "1.00"}}
 }
@@ -51,6 +52,20 @@ switch -- $kind {
             }
         }
     }
+    srf {
+        set bench startup
+        set target record-srf
+        set figures $startupFigures
+        set limits $startupLimits
+        set keys {corner vdd_v iload_ua srf_mhz}
+        foreach corner [dict get $sweep corners] {
+            foreach vdd [dict get $sweep vdd] {
+                foreach srf [dict get $sweep srf] {
+                    lappend expected [list $corner [format %.3f $vdd] 1.00 [format %.0f [expr {$srf * 1e-6}]]]
+                }
+            }
+        }
+    }
     pg {
         set bench pg
         set target record-pg
@@ -65,7 +80,7 @@ switch -- $kind {
         }
     }
     default {
-        puts stderr "unknown sweep $kind: vin, load or pg"
+        puts stderr "unknown sweep $kind: vin, load, srf or pg"
         exit 2
     }
 }
@@ -113,7 +128,7 @@ proc run_key {folder kind corners} {
         }
     }
     set deck [read_file [file join $folder run.sp]]
-    set params [dict create vdd 0 iload 1e-6]
+    set params [dict create vdd 0 iload 1e-6 tank_srf 0]
     foreach {-> name value} [regexp -all -inline -line {^\.param (\w+)=(\S+)$} $deck] {
         dict set params $name $value
     }
@@ -123,8 +138,12 @@ proc run_key {folder kind corners} {
         }
         return [list $corner $sample]
     }
-    list $corner [format %.3f [dict get $params vdd]] \
-        [format %.2f [expr {[dict get $params iload] * 1e6}]]
+    set key [list $corner [format %.3f [dict get $params vdd]] \
+        [format %.2f [expr {[dict get $params iload] * 1e6}]]]
+    if {$kind eq "srf"} {
+        lappend key [format %.0f [expr {[dict get $params tank_srf] * 1e-6}]]
+    }
+    return $key
 }
 
 proc netlist_of {folder} {
