@@ -1,5 +1,5 @@
-copstart datasheet (draft)
-==========================
+copstart datasheet
+==================
 
 copstart is a cold-start boost converter for SKY130. It runs from a
 body-worn thermoelectric generator of 150 to 250 mV behind 5 ohm and builds
@@ -443,6 +443,12 @@ gnuplot command, from the record CSVs and the raw files of the record runs.
    Output against the load at 200 mV, at the three corners. startup bench,
    extracted core, make record-load.
 
+.. figure:: plot_model.png
+
+   Output against load at 200 mV: the extracted core at the three corners
+   (startup bench, make record-load) and the model fitted at each corner
+   (make record-model, record/model_vs_load.csv). See "Model" below.
+
 .. figure:: plot_pg.png
 
    Rising and falling thresholds of pg for each of the 30 mismatch
@@ -512,18 +518,47 @@ Together with Q 8 at 20 MHz this sets a window. With series loss alone Q
 rises in proportion to frequency, so a part with much more than Q 8 at
 20 MHz can exceed 13 at 33 MHz.
 
-The self-resonant frequency of every part should be 100 MHz or more. This
-is a design guideline, not a simulated figure. The models have no
-self-resonance, and each part's own capacitance adds to the 1 pF of pad
-and board on its pins, which lowers the oscillation frequency and moves Q
-and the mode balance away from what was simulated. We take three times the
-highest frequency at which the ring has been seen to run (33 MHz in
-quadrature), which keeps the parts inductive with little added capacitance
-at every frequency the ring can take. At 100 MHz this means a self
-capacitance under about 0.28 pF for L1 and 0.14 pF for L2. A part with a
-lower self-resonance can be checked by adding its capacitance to the pin
-capacitors of spice/tank.spice and rerunning the startup and modestart
-benches.
+Every part must self-resonate at 250 MHz or more, which means a self
+capacitance under 0.045 pF for L1 and 0.023 pF for L2. The tank of the
+sign-off runs has no self-capacitance. ``make record-srf`` reran the
+start-up with each inductor's self-capacitance set for a self-resonance of
+100 to 300 MHz (startup bench, extracted core, record/vout_vs_srf.csv).
+The capacitance across each L2 couples the drain straight to the next gate
+and lowers the gate amplitude, and the slow corner loses its start-up
+margin first:
+
+.. list-table:: Start-up at slow_cold against the parts' self-resonance (make record-srf)
+   :header-rows: 1
+
+   * - self-resonance
+     - output from 150 mV (limit 0.45 V)
+     - time to 0.9 V at 200 mV (limit 4 us)
+   * - none (sign-off tank)
+     - 0.659 V
+     - 3.554 us
+   * - 300 MHz
+     - 0.622 V
+     - 3.711 us
+   * - 250 MHz
+     - 0.605 V
+     - 3.764 us
+   * - 200 MHz
+     - 0.573 V
+     - 3.920 us
+   * - 150 MHz
+     - 0.502 V
+     - 4.235 us (missed)
+   * - 100 MHz
+     - 0.309 V (missed)
+     - 5.440 us (missed)
+
+At tt and fast_hot the record's checks (start_150mv, rise_4us, vout_1ua
+and pin_60uw) hold at every self-resonance, and the input power at tt falls
+with self-capacitance (51.5 uW at 100 MHz). Discrete parts of 9 and
+18 uH seldom resonate this high, so a board with real parts needs its own
+run of ``make record-srf`` with their self-capacitance, and the start-up
+limits at the slow corner may not hold with them (doc/design_review.rst,
+D1).
 
 Power-good
 ~~~~~~~~~~
@@ -548,7 +583,7 @@ therefore see it high on a rail below 0.80 V at the lowest input.
 Known limits
 ~~~~~~~~~~~~
 
-These are listed in signoff/pending with their records.
+The first three are listed in signoff/pending with their records.
 
 - At the fs, 70 C crossing the clamp first sinks 1 uA at 1.260 V on the
   rippled ramp, under the 1.3 V row (clampramp, extracted clamp,
@@ -556,9 +591,13 @@ These are listed in signoff/pending with their records.
 - At the same crossing pg rises at 0.708 V on the 0.01 V/us ramp, under
   the 0.80 V row (pg bench, schematic, doc/crossings.rst), while a scratch
   start-up run at 200 mV there gave its one edge at 1.06 V.
+- At 150 mV pg can be high while the output is below 0.80 V, for up to
+  5.36 us at fast_hot (see "Power-good" above).
 - The thresholds are read on a 0.01 V/us ramp. The comparator takes 1.2 to
   2.6 us to decide, and on a ramp ten times slower the rising threshold
   reads 25 to 48 mV lower (doc/design_review.rst, C5).
+- The start-up limits at slow_cold hold only with inductors that
+  self-resonate at 250 MHz or more (see "Inductors" above).
 
 Not covered in this release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -573,6 +612,67 @@ Not covered in this release
 Model
 -----
 
-*This section is left for the real-number model.*
+model/ holds a real-number SystemVerilog model for chip simulations, with
+real-valued ports, which runs in Icarus Verilog (``iverilog -g2012``). Its
+top, ``copstart_model``, takes ``vin`` and ``i_load`` and gives ``vout``,
+the ring frequency, the gate amplitude, whether the ring runs, and the
+clamp and bias currents. It follows M. B. Machado, "Ultra-Low-Voltage
+Oscillators with Application to Energy Harvesting Circuits" (doctoral
+thesis): the ring's frequency and start-up condition (Section 2.2.1,
+equations 2.18 and 2.20), and the Dickson output for exponential diodes
+driven by a sine (Section 4.2.3, equation 4.25). The model adds what that
+equation leaves out at 1.8 pF and 20 MHz: the gate swing divided between
+each pump capacitor and its node's parasitic capacitance, and the charge
+that each capacitor passes per cycle. The clamp's DC curve and the supply
+current of the reference and comparator are tables.
 
-model figures follow from the model bench
+Its parameters come from block simulations at each corner, made by the
+model bench of signoff/copstart.toml on the extracted core: Isat and n from
+a DC sweep of the drawn pump diode, the ring device's transconductances,
+the clamp and bias curves, the gate amplitude and frequency of the core,
+and the gate capacitance, swing division and pump capacitance from an AC
+run. The gate amplitude is not predicted. It is taken from the transistor
+core at 200 mV and 1 uA, and the model only decides whether the ring runs.
+
+.. list-table:: Model against transistors at 200 mV and 1 uA (model bench, make test)
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - model
+     - error (limit 8 %)
+     - Isat
+     - n
+     - ring frequency, core and model
+   * - tt
+     - 1.4507 V
+     - 1.4576 V
+     - 0.478 %
+     - 31.25 pA
+     - 1.0996
+     - 19.70 and 23.04 MHz
+   * - slow_cold
+     - 1.3881 V
+     - 1.4145 V
+     - 1.905 %
+     - 1.956 pA
+     - 1.0871
+     - 20.10 and 22.89 MHz
+   * - fast_hot
+     - 1.4334 V
+     - 1.4480 V
+     - 1.021 %
+     - 744.3 pA
+     - 1.1316
+     - 19.44 and 23.00 MHz
+
+The model holds near its fitting point, as the plot of output against
+load in "Typical curves" shows. From 0 to 2 uA it stays within
+0.25 V of the transistors (worst at slow_cold and 2 uA, 1.365 V against
+1.129 V), but at 4 uA and more it reads far high (1.05 to 1.15 V against
+0.38 to 0.73 V at 4 uA), because a heavier pump load lowers the gate
+amplitude (0.373 V at 1 uA to 0.345 V at 4 uA at tt) while the model keeps
+the amplitude of its fitting run. The frequency of equation 2.18 is 14 to
+18 % above the core's, because the equation's stage has no drain
+capacitance. Use the model for the output near 1 uA and for system
+simulations of the start-up logic, not for the converter's load limit.

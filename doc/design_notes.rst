@@ -52,6 +52,18 @@ Input power stays above 54 uW at tt
    We kept 36 um: 54 uW at tt would leave rise_4us without margin at
    slow_cold on the schematic, before extraction adds its load.
 
+Inductor self-capacitance takes the slow corner's start-up margin (not fixed)
+   The tank has no self-capacitance. With each part's self-capacitance set
+   for a self-resonance of 100 MHz (0.28 pF across L1, 0.14 pF across L2),
+   the output from 150 mV at slow_cold fell from 0.659 V to 0.309 V and
+   the time to 0.9 V at 200 mV rose from 3.55 us to 5.44 us
+   (make record-srf, record/vout_vs_srf.csv). The capacitance across L2
+   passes the drain straight to the next gate and the gate amplitude falls
+   (0.307 V to 0.280 V at 150 mV). Both limits hold from 200 MHz (rise time
+   3.92 us) and with margin from 250 MHz. The ring was not widened, because
+   pin_60uw has only 4.6 % margin at tt, so the datasheet asks for parts
+   that self-resonate at 250 MHz or more.
+
 Pump and clamp
 --------------
 

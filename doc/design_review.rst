@@ -31,6 +31,10 @@ another run. The worst value over the corners that the row covers is given.
        sine gates and 1.17 uA): 0.281 V at slow_cold (0.281 to 0.357 V),
        met, extracted. startup, row vout_1ua: 1.388 V at slow_cold (1.388
        to 1.451 V), met. The p-well ties are checked by LVS of the pump.
+       The slip itself is planted as the fault pump_pwell_source (every
+       well strapped to its cathode in layout/pump.tcl): the model bench
+       fits n = 1.37 to 1.41 to the drawn diode, and row diode_ideality
+       (1.0 to 1.2) catches it.
    * - R2
      - ESRO at L = 0.5 um, where nfet_03v3_nvt has Vth near -0.19 V and
        four stages take 200 uW before they oscillate.
@@ -242,6 +246,30 @@ another run. The worst value over the corners that the row covers is given.
      - startup at tt, row pin_60uw: 57.25 uW, met with 4.6 % margin, not
        the 10 % aimed for. The trade of width against rise time is in
        doc/design_notes.rst, "Input power stays above 54 uW at tt".
+
+One further case was found by the self-resonance sweep made for the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - D1
+     - The tank has no self-capacitance, while discrete 9 and 18 uH parts
+       carry some. Across L2 it couples each drain straight to the next
+       gate and lowers the gate amplitude.
+     - start_150mv and rise_4us at slow_cold lose their margin with real
+       parts
+     - None in this release. The ring is sized for rise_4us at slow_cold,
+       and a wider ring would cost pin_60uw, which has 4.6 % margin. The
+       datasheet asks for a self-resonance of 250 MHz or more.
+     - make record-srf (startup, extracted core, record/vout_vs_srf.csv):
+       at 100 MHz 0.309 V from 150 mV and 5.44 us to 0.9 V at slow_cold,
+       both missed; at 250 MHz 0.605 V and 3.764 us, both met.
 
 The reviewers also checked and found sound the 5 ohm source drop, the tank
 loss per stage, the antiphase start-up margin at slow_cold and 150 mV, the
