@@ -76,13 +76,20 @@ proc step {body} {
 }
 
 # DIODE SWEEP
-# The first pump diode, from vin to n1, with every later node grounded and
-# the deep n-well at 1.8 V so that no well junction conducts.
+# The first pump diode, from vin to n1, with every later node and the gate
+# buses grounded and the deep n-well at 1.8 V so that no well junction
+# conducts.
 set run [simulate diode {
 xpump anode 0 0 0 0 well 0 pump
 vanode anode 0 0
 vnode1 xpump.n1 0 0
 vnode2 xpump.n2 0 0
+vnode3 xpump.n3 0 0
+vnode4 xpump.n4 0 0
+vnode5 xpump.n5 0 0
+vnode6 xpump.n6 0 0
+vnode7 xpump.n7 0 0
+vnode8 xpump.n8 0 0
 vwell well 0 1.8
 .control
 set num_threads=1

@@ -142,7 +142,7 @@ script in measure/ reads it and prints the figures.
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank, and tank_srf gives the inductors a self-resonance (none by default) | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
 | pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, then 0.01 V/us to 1.05 V and back to 0.5 V; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA, slow = 1 ramps at 0.001 V/us | rise_v, fall_v, hyst_v, pg_edges, ready_err_pct |
