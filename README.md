@@ -123,6 +123,8 @@ Two binding rows have less than 10 % margin:
 esro, pump and clamp have zero DRC errors in Magic's and KLayout's rules and
 match their LVS netlists (signoff/core.toml). signoff/pending lists every
 open item with its reason, and doc/crossings.rst records the crossing runs.
+doc/attempts/ holds the three recorded attempts of each row that stands
+out of reach (pg_early, clamp_onset_skew and pg_rise_skew).
 A start-up run of 20 us with the extracted core takes 31 s of one thread at
 tt and 200 mV, and the 60 us run at 150 mV takes 95 s (the sign-off decks,
 rerun alone with ngspice).
