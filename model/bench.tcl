@@ -56,15 +56,14 @@ proc printed {run file names} {
     if {[catch {open $path} handle]} {
         fail "no printed values in $path"
     }
-    set text [read $handle]
+    set figures [model::figures [read $handle]]
     close $handle
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        if {![dict exists $figures $name]} {
             fail "$name not printed in $path"
         }
-        dict set result $name $value
     }
-    return $result
+    return $figures
 }
 
 # Runs a step of the fit and stops the bench when it fails.
@@ -124,38 +123,34 @@ write drain.raw v(drain) id
 set gm [step {fit::slope [file join $run gate.raw] v(gate) id}]
 set gmd [step {fit::slope [file join $run drain.raw] v(drain) id}]
 
-# CLAMP CURVE
-set run [simulate clamp {
-xclamp vout 0 clamp
-vsweep vout 0 0
-.control
-set num_threads=1
-dc vsweep 0 2 0.01
-let iclamp = -i(vsweep)
-write clamp.raw v(vout) iclamp
-.endc
-}]
-set clampTable [file join $folder clamp.txt]
-step {fit::curve [file join $run clamp.raw] v(vout) iclamp $clampTable "clamp current against vout, $env(SIGNOFF_CORNER)"}
-
-# OUTPUT LOADS
-# The reference and the comparator, supplied from a swept vout, with the pg
-# pad's load.
-set run [simulate loads {
-xreference vout vref ibias ready 0 reference
-xpgcomp vout vref ibias ready pg 0 pgcomp
-cpg pg 0 6p
+# DC CURVES
+# A device swept from 0 to 2 V on vout, and the current that the sweep
+# source gives it, written as a table of the model.
+proc supply_curve {name devices comment} {
+    global folder env
+    set run [simulate $name [string map [list DEVICES $devices] {
+DEVICES
 vsweep vout 0 0
 .control
 set num_threads=1
 dc vsweep 0 2 0.01
 let isupply = -i(vsweep)
-write loads.raw v(vout) isupply
+write curve.raw v(vout) isupply
 .endc
-}]
-set loadsTable [file join $folder loads.txt]
-step {fit::curve [file join $run loads.raw] v(vout) isupply $loadsTable \
-    "reference and comparator supply current against vout, $env(SIGNOFF_CORNER)"}
+}]]
+    set table [file join $folder $name.txt]
+    step {fit::curve [file join $run curve.raw] v(vout) isupply $table "$comment, $env(SIGNOFF_CORNER)"}
+    return $table
+}
+
+set clampTable [supply_curve clamp {xclamp vout 0 clamp} "clamp current against vout"]
+
+# The reference and the comparator with the pg pad's load.
+set loadsTable [supply_curve loads {
+xreference vout vref ibias ready 0 reference
+xpgcomp vout vref ibias ready pg 0 pgcomp
+cpg pg 0 6p
+} "reference and comparator supply current against vout"]
 
 # CORE TRANSIENT
 # Gate amplitude and frequency of the core with its tank and the bench's
@@ -243,25 +238,22 @@ dict for {name value} $parameters {
     puts $handle "$name $value"
 }
 close $handle
-set figures [step {model::run $parameters $folder}]
-foreach name {vout_model_v f_model_mhz oscillating i_clamp_ua i_loads_ua} {
-    set model($name) [dict get $figures $name]
-}
+set model [step {model::run $parameters $folder}]
 
 # FIGURES
-puts [format "vout_err_pct = %.3f" [expr {100.0 * abs($model(vout_model_v) - $transistorOutput) / $transistorOutput}]]
-puts [format "vout_model_v = %.4f" $model(vout_model_v)]
+puts [format "vout_err_pct = %.3f" [expr {100.0 * abs([dict get $model vout_model_v] - $transistorOutput) / $transistorOutput}]]
+puts [format "vout_model_v = %.4f" [dict get $model vout_model_v]]
 puts [format "vout_transistor_v = %.4f" $transistorOutput]
 puts [format "isat_pa = %.4g" [expr {[dict get $diode isat] * 1e12}]]
 puts [format "n_ideal = %.4f" [dict get $diode n]]
 puts [format "va_gate_v = %.4f" $gateAmplitude]
 puts [format "f_core_mhz = %.3f" [expr {$coreFrequency * 1e-6}]]
-puts [format "f_model_mhz = %.3f" $model(f_model_mhz)]
-puts [format "oscillating = %d" $model(oscillating)]
+puts [format "f_model_mhz = %.3f" [dict get $model f_model_mhz]]
+puts [format "oscillating = %d" [dict get $model oscillating]]
 puts [format "divide = %.4f" $divide]
 puts [format "c_pump_pf = %.4f" [expr {$pumpCapacitance * 1e12}]]
-puts [format "i_clamp_model_ua = %.4f" $model(i_clamp_ua)]
-puts [format "i_loads_model_ua = %.4f" $model(i_loads_ua)]
+puts [format "i_clamp_model_ua = %.4f" [dict get $model i_clamp_ua]]
+puts [format "i_loads_model_ua = %.4f" [dict get $model i_loads_ua]]
 puts [format "c_gate_pf = %.4f" [expr {$gateCapacitance * 1e12}]]
 puts [format "gm_us = %.3f" [expr {$gm * 1e6}]]
 puts [format "gmd_us = %.3f" [expr {$gmd * 1e6}]]

@@ -12,6 +12,18 @@ proc fit::fail {path message} {
     return -code error -errorcode {FIT FAILED} "$path: $message"
 }
 
+# The named vectors of a raw file, in order. A missing vector fails with the
+# file's path.
+proc fit::signals {path names} {
+    set wave [raw::read $path]
+    lmap name $names {
+        if {[catch {raw::signal $wave $name} values]} {
+            fit::fail $path $values
+        }
+        set values
+    }
+}
+
 # Fits I = Isat (exp(V / (n kT/q)) - 1) to the sweep of vd and id between
 # vmin and vmax. Returns a dict: isat (A), n, points and rms (of ln id).
 proc fit::diode {path {vmin 0.05} {vmax 0.20} {temp 27}} {
@@ -34,13 +46,7 @@ proc fit::diode {path {vmin 0.05} {vmax 0.20} {temp 27}} {
     set thermal [expr {$boltzmann * ($temp + 273.15) / $charge}]
 
     # SIGNALS
-    set wave [raw::read $path]
-    foreach name {vd id} {
-        if {[catch {raw::signal $wave $name} values]} {
-            fit::fail $path $values
-        }
-        set $name $values
-    }
+    lassign [fit::signals $path {vd id}] vd id
 
     # WINDOW
     # Sweep points carry rounding error, so the window is widened by 1 nV to
@@ -130,14 +136,7 @@ proc fit::diode {path {vmin 0.05} {vmax 0.20} {temp 27}} {
 # The slope of y against x between the ends of a short sweep, for a device's
 # conductances.
 proc fit::slope {path xName yName} {
-    set wave [raw::read $path]
-    foreach name [list $xName $yName] {
-        if {[catch {raw::signal $wave $name} values]} {
-            fit::fail $path $values
-        }
-        lappend columns $values
-    }
-    lassign $columns x y
+    lassign [fit::signals $path [list $xName $yName]] x y
     if {[llength $x] < 2 || [lindex $x end] == [lindex $x 0]} {
         fit::fail $path "$xName does not sweep"
     }
@@ -147,17 +146,11 @@ proc fit::slope {path xName yName} {
 # Gate amplitude (half the swing, the mean of two gates) and frequency over
 # the last window of a transient.
 proc fit::ring {path gates window} {
-    set wave [raw::read $path]
-    if {[catch {raw::signal $wave time} time]} {
-        fit::fail $path $time
-    }
+    set columns [lassign [fit::signals $path [list time {*}$gates]] time]
     set stop [lindex $time end]
     set start [expr {$stop - $window}]
     set amplitudes {}
-    foreach gate $gates {
-        if {[catch {raw::signal $wave $gate} values]} {
-            fit::fail $path $values
-        }
+    foreach gate $gates values $columns {
         if {[catch {wave::oscillation $time $values $values $start $stop} ring]} {
             fit::fail $path "$gate does not oscillate: $ring"
         }
@@ -172,14 +165,7 @@ proc fit::ring {path gates window} {
 # Writes a DC curve as "x y" lines, the table format of the model's clamp and
 # loads.
 proc fit::curve {path xName yName output comment} {
-    set wave [raw::read $path]
-    foreach name [list $xName $yName] {
-        if {[catch {raw::signal $wave $name} values]} {
-            fit::fail $path $values
-        }
-        lappend columns $values
-    }
-    lassign $columns x y
+    lassign [fit::signals $path [list $xName $yName]] x y
     set handle [open $output w]
     puts $handle "# $comment"
     foreach xValue $x yValue $y {

@@ -26,15 +26,22 @@ proc model::run {parameters folder} {
     if {[catch {exec vvp -n $program 2>@1} output]} {
         error "model run failed: $output"
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [model::figures $output]
     foreach name {vout_model_v f_model_mhz oscillating i_clamp_ua i_loads_ua} {
         if {![dict exists $figures $name]} {
             error "the model printed no $name:\n$output"
+        }
+    }
+    return $figures
+}
+
+# The numeric "name = value" lines of a text, as printed by the runner,
+# ngspice's print and the bench, as a dict.
+proc model::figures {text} {
+    set figures [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
+        if {[string is double -strict $value]} {
+            dict set figures $name $value
         }
     }
     return $figures

@@ -23,11 +23,7 @@ foreach corner $corners {
     # The bench's own comparison at 1 uA
     set bench [dict create]
     if {![catch {open [file join $run command.log]} handle]} {
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^(vout_transistor_v|vout_err_pct) = (\S+)$} $line -> name value]} {
-                dict set bench $name $value
-            }
-        }
+        set bench [model::figures [read $handle]]
         close $handle
     }
     foreach name {vout_transistor_v vout_err_pct} {

@@ -27,13 +27,14 @@ set pgLimits {
     {pg_hyst hyst_v 0.050 {} 1}
 }
 
+# Every sweep but pg runs the startup bench.
+set target record-$kind
+set bench startup
+set figures $startupFigures
+set limits $startupLimits
+set keys {corner vdd_v iload_ua}
 switch -- $kind {
     vin {
-        set bench startup
-        set target record-vin
-        set figures $startupFigures
-        set limits $startupLimits
-        set keys {corner vdd_v iload_ua}
         foreach corner [dict get $sweep corners] {
             foreach vdd [dict get $sweep vdd] {
                 lappend expected [list $corner [format %.3f $vdd] 1.00]
@@ -41,11 +42,6 @@ switch -- $kind {
         }
     }
     load {
-        set bench startup
-        set target record-load
-        set figures $startupFigures
-        set limits $startupLimits
-        set keys {corner vdd_v iload_ua}
         foreach corner [dict get $sweep corners] {
             foreach iload [dict get $sweep iload] {
                 lappend expected [list $corner 0.200 [format %.2f [expr {$iload * 1e6}]]]
@@ -53,11 +49,7 @@ switch -- $kind {
         }
     }
     srf {
-        set bench startup
-        set target record-srf
-        set figures $startupFigures
-        set limits $startupLimits
-        set keys {corner vdd_v iload_ua srf_mhz}
+        lappend keys srf_mhz
         foreach corner [dict get $sweep corners] {
             foreach vdd [dict get $sweep vdd] {
                 foreach srf [dict get $sweep srf] {
@@ -68,7 +60,6 @@ switch -- $kind {
     }
     pg {
         set bench pg
-        set target record-pg
         set figures $pgFigures
         set limits $pgLimits
         set keys {corner sample}
