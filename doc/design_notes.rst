@@ -52,6 +52,15 @@ Input power stays above 54 uW at tt
    We kept 36 um: 54 uW at tt would leave rise_4us without margin at
    slow_cold on the schematic, before extraction adds its load.
 
+A 60 MHz self-resonance was enough by estimate but not in simulation
+   The inductor guideline asked for a self-resonance of 60 MHz or more, from
+   the self-capacitance being small against the 1 pF pin load. A scratch
+   copy of the startup bench with 0.8 pF across each L1 and 0.4 pF across
+   each L2 (60 MHz) drew 72 uW at tt and 200 mV, over the 60 uW of
+   pin_60uw, and 0.14 pF across L2 alone cut the output from 150 mV at
+   slow_cold to 0.49 V. The tank now takes a self-resonance (srf), and the
+   guideline comes from the recorded sweep below.
+
 Inductor self-capacitance takes the slow corner's start-up margin (not fixed)
    The tank has no self-capacitance. With each part's self-capacitance set
    for a self-resonance of 100 MHz (0.28 pF across L1, 0.14 pF across L2),
@@ -492,6 +501,16 @@ A plain line through ln(id) missed the diode's Isat by 15 %
    divides the -1 term out with the last n and fits again until n settles.
    On the drawn diode at tt that moved the fit from 26.9 pA and 1.072 to
    31.25 pA and 1.0996.
+
+The model reads far high above 2 uA of load (not fixed)
+   Swept against load with the parameters of its 1 uA fit, the model gave
+   1.05 to 1.15 V at 4 uA against 0.38 to 0.73 V from the transistors, and
+   0.69 to 0.74 V at 6 uA against 0.03 to 0.11 V (record/model_vs_load.csv
+   against record/vout_vs_load.csv). A heavier pump load lowers the gate
+   amplitude (0.373 V at 1 uA to 0.327 V at 6 uA at tt), and the output
+   moves by about 14 times that change, while the model keeps the
+   amplitude of its fitting run. The ring model gives no amplitude, so the
+   datasheet limits the model to loads near 1 uA.
 
 The ring frequency of equation 2.18 is 14 to 18 % high
    With the gate node's capacitance from the AC run (1.66 to 1.75 pF with
