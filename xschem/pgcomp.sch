@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vin_ref}
-C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=pg}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
@@ -448,3 +448,60 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l272 lab=pgb}
 C {lab_pin.sym} 1220 2630 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 1220 2600 0 1 {name=l274 lab=vss}
 T {Pad pull-down, far stronger than the pull-up, holds pg low while ready is low.} 1250 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2800 0 0 {name=RB1 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2770 0 1 {name=l400 lab=rb1}
+C {lab_pin.sym} 800 2830 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 780 2800 0 0 {name=l402 lab=vss}
+T {Bias resistor unit 1 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 850 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2800 0 0 {name=RB2 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2770 0 1 {name=l403 lab=rb2}
+C {lab_pin.sym} 1200 2830 0 1 {name=l404 lab=rb1}
+C {lab_pin.sym} 1180 2800 0 0 {name=l405 lab=vss}
+T {Bias resistor unit 2 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1250 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2800 0 0 {name=RB3 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2770 0 1 {name=l406 lab=rb3}
+C {lab_pin.sym} 1600 2830 0 1 {name=l407 lab=rb2}
+C {lab_pin.sym} 1580 2800 0 0 {name=l408 lab=vss}
+T {Bias resistor unit 3 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1650 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2800 0 0 {name=RB4 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2770 0 1 {name=l409 lab=rb4}
+C {lab_pin.sym} 2000 2830 0 1 {name=l410 lab=rb3}
+C {lab_pin.sym} 1980 2800 0 0 {name=l411 lab=vss}
+T {Bias resistor unit 4 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 2050 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RB5 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 1 {name=l412 lab=rb5}
+C {lab_pin.sym} 0 3030 0 1 {name=l413 lab=rb4}
+C {lab_pin.sym} -20 3000 0 0 {name=l414 lab=vss}
+T {Bias resistor unit 5 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 50 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 3000 0 0 {name=RB6 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2970 0 1 {name=l415 lab=rb6}
+C {lab_pin.sym} 400 3030 0 1 {name=l416 lab=rb5}
+C {lab_pin.sym} 380 3000 0 0 {name=l417 lab=vss}
+T {Bias resistor unit 6 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 450 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 3000 0 0 {name=RB7 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2970 0 1 {name=l418 lab=rb7}
+C {lab_pin.sym} 800 3030 0 1 {name=l419 lab=rb6}
+C {lab_pin.sym} 780 3000 0 0 {name=l420 lab=vss}
+T {Bias resistor unit 7 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 850 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=RB8 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2970 0 1 {name=l421 lab=rb8}
+C {lab_pin.sym} 1200 3030 0 1 {name=l422 lab=rb7}
+C {lab_pin.sym} 1180 3000 0 0 {name=l423 lab=vss}
+T {Bias resistor unit 8 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1250 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 3000 0 0 {name=RB9 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2970 0 1 {name=l424 lab=biasn}
+C {lab_pin.sym} 1600 3030 0 1 {name=l425 lab=rb8}
+C {lab_pin.sym} 1580 3000 0 0 {name=l426 lab=vss}
+T {Bias resistor unit 9 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1650 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 3000 0 0 {name=MN20 L=2 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2970 0 1 {name=l427 lab=biasn}
+C {lab_pin.sym} 1980 3000 0 0 {name=l428 lab=biasn}
+C {lab_pin.sym} 2020 3030 0 1 {name=l429 lab=vss}
+C {lab_pin.sym} 2020 3000 0 1 {name=l430 lab=vss}
+T {Diode of the bias string, four units. The string runs at four times the bias so that it settles within about 3 us of a fast vdd step at slow_cold.} 2050 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3200 0 0 {name=MN21 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l431 lab=ibias}
+C {lab_pin.sym} -20 3200 0 0 {name=l432 lab=biasn}
+C {lab_pin.sym} 20 3230 0 1 {name=l433 lab=vss}
+C {lab_pin.sym} 20 3200 0 1 {name=l434 lab=vss}
+T {Bias sink for pgcomp, one unit, a quarter of the string current.} 50 3140 0 0 0.2 0.2 {}

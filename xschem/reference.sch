@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vref}
-C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MA1 L=0.9 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
@@ -415,60 +415,3 @@ C {lab_pin.sym} 380 2200 0 0 {name=l268 lab=delayb}
 C {lab_pin.sym} 420 2230 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 420 2200 0 1 {name=l270 lab=vss}
 T {Ready output inverter, minimum width.} 450 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2200 0 0 {name=RB1 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 2170 0 1 {name=l271 lab=rb1}
-C {lab_pin.sym} 800 2230 0 1 {name=l272 lab=vdd}
-C {lab_pin.sym} 780 2200 0 0 {name=l273 lab=vss}
-T {Bias resistor unit 1 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 850 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2200 0 0 {name=RB2 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2170 0 1 {name=l274 lab=rb2}
-C {lab_pin.sym} 1200 2230 0 1 {name=l275 lab=rb1}
-C {lab_pin.sym} 1180 2200 0 0 {name=l276 lab=vss}
-T {Bias resistor unit 2 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1250 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2200 0 0 {name=RB3 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2170 0 1 {name=l277 lab=rb3}
-C {lab_pin.sym} 1600 2230 0 1 {name=l278 lab=rb2}
-C {lab_pin.sym} 1580 2200 0 0 {name=l279 lab=vss}
-T {Bias resistor unit 3 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1650 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2200 0 0 {name=RB4 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2170 0 1 {name=l280 lab=rb4}
-C {lab_pin.sym} 2000 2230 0 1 {name=l281 lab=rb3}
-C {lab_pin.sym} 1980 2200 0 0 {name=l282 lab=vss}
-T {Bias resistor unit 4 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 2050 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RB5 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2370 0 1 {name=l283 lab=rb5}
-C {lab_pin.sym} 0 2430 0 1 {name=l284 lab=rb4}
-C {lab_pin.sym} -20 2400 0 0 {name=l285 lab=vss}
-T {Bias resistor unit 5 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 50 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=RB6 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2370 0 1 {name=l286 lab=rb6}
-C {lab_pin.sym} 400 2430 0 1 {name=l287 lab=rb5}
-C {lab_pin.sym} 380 2400 0 0 {name=l288 lab=vss}
-T {Bias resistor unit 6 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 450 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2400 0 0 {name=RB7 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 2370 0 1 {name=l289 lab=rb7}
-C {lab_pin.sym} 800 2430 0 1 {name=l290 lab=rb6}
-C {lab_pin.sym} 780 2400 0 0 {name=l291 lab=vss}
-T {Bias resistor unit 7 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 850 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RB8 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2370 0 1 {name=l292 lab=rb8}
-C {lab_pin.sym} 1200 2430 0 1 {name=l293 lab=rb7}
-C {lab_pin.sym} 1180 2400 0 0 {name=l294 lab=vss}
-T {Bias resistor unit 8 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1250 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=RB9 W=0.35 L=650 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2370 0 1 {name=l295 lab=biasn}
-C {lab_pin.sym} 1600 2430 0 1 {name=l296 lab=rb8}
-C {lab_pin.sym} 1580 2400 0 0 {name=l297 lab=vss}
-T {Bias resistor unit 9 of 9, about 0.65 Mohm. The string current, (vdd - VGS)/5.9 Mohm, moves about 1.5 times over the corners where the native current moves 30 times.} 1650 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2400 0 0 {name=MN7 L=2 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2370 0 1 {name=l298 lab=biasn}
-C {lab_pin.sym} 1980 2400 0 0 {name=l299 lab=biasn}
-C {lab_pin.sym} 2020 2430 0 1 {name=l300 lab=vss}
-C {lab_pin.sym} 2020 2400 0 1 {name=l301 lab=vss}
-T {Diode of the bias string, four units. The string runs at four times the bias so that it settles within about 3 us of a fast vdd step at slow_cold.} 2050 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l302 lab=ibias}
-C {lab_pin.sym} -20 2600 0 0 {name=l303 lab=biasn}
-C {lab_pin.sym} 20 2630 0 1 {name=l304 lab=vss}
-C {lab_pin.sym} 20 2600 0 1 {name=l305 lab=vss}
-T {Bias sink for pgcomp, one unit, a quarter of the string current.} 50 2540 0 0 0.2 0.2 {}
