@@ -357,10 +357,12 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l230 lab=biasn}
 C {lab_pin.sym} 1220 1830 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l232 lab=vss}
 T {Copy of the bias string diode for the series limit, a quarter of a unit (L = 8 um).} 1250 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 1 {name=l233 lab=delay}
-C {lab_pin.sym} 1600 1830 0 1 {name=l234 lab=vss}
-T {Delay capacitor. It keeps the delay node low while vdd ramps, before detect has current, and sets the delay to a few vref time constants.} 1650 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MC2 L=1.4 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=delay}
+C {lab_pin.sym} 1620 1830 0 1 {name=l235a lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=l235b lab=vss}
+T {Delay capacitor, about 15 fF, matched to the delay of the 2 x 2 um MIM capacitor it replaced. It keeps the delay node low while vdd ramps, before detect has current, and sets the delay to a few vref time constants. A PMOS with its well, source and drain on vss stays in accumulation over the node's swing, so its capacitance is nearly constant.} 1650 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MP9 L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 1 {name=l235 lab=supply}
 C {lab_pin.sym} 1980 1800 0 0 {name=l236 lab=vref}
