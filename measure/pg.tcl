@@ -1,8 +1,9 @@
-# Power-good thresholds on the slow ramp from pg.raw.
+# Power-good thresholds, decision and ready level from pg.raw.
 source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path pg.raw]]
-lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready)}] time vout pg vref ready
+lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)}] \
+    time vout pg vref ready pgb tail
 set pg [wave::logic $pg $vout]
 set margin [wave::difference $pg [wave::half_supply $vout]]
 set high [wave::difference $pg [wave::scaled $vout 0.7]]
@@ -19,6 +20,22 @@ proc fall_time {} {
     wave::first_crossing $time $margin 0 fall $settled
 }
 
+# ready is taken from vout = 0.5 V on, because below that the logic that
+# drives it cannot hold a level and it follows the supply.
+proc ready_time {} {
+    global time vout ready
+    set powered [wave::first_crossing $time $vout 0.5 rise]
+    wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered
+}
+
+# The comparator decides correctly once its tail source is out of triode,
+# 0.1 V (about 4 kT/q) above the tail node as it sits at the decision.
+proc headroom_v {} {
+    global time vout pgb tail
+    expr {[wave::at $time $tail [wave::decision $time $pgb $vout [rise_time]]] + 0.1}
+}
+
+# THRESHOLDS
 report::figure rise_v %.4f {
     wave::at $time $vout [rise_time]
 }
@@ -31,11 +48,13 @@ report::figure hyst_v %.4f {
 report::figure pg_edges %d {
     wave::edges $time $pg $vout
 }
+report::figure decide_v %.4f {
+    wave::at $time $vout [wave::decision $time $pgb $vout [rise_time]]
+}
 
+# READY
 # The settled reference is its mean over the samples where vout is within
 # 2 % of its highest value (the hold of the ramp, or the settled weak supply).
-# ready is taken from vout = 0.5 V on, because below that the logic that
-# drives it cannot hold a level and it follows the supply.
 report::figure ready_err_pct %.3f {
     set top [wave::extreme $time $vout [lindex $time 0] [lindex $time end] max]
     set sum 0.0
@@ -50,9 +69,16 @@ report::figure ready_err_pct %.3f {
     if {$final <= 0} {
         error "settled reference $final is not positive"
     }
-    set powered [wave::first_crossing $time $vout 0.5 rise]
-    set released [wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered]
-    expr {100.0 * abs([wave::at $time $vref $released] - $final) / $final}
+    expr {100.0 * abs([wave::at $time $vref [ready_time]] - $final) / $final}
+}
+report::figure ready_v %.4f {
+    wave::at $time $vout [ready_time]
+}
+report::figure headroom_v %.4f {
+    headroom_v
+}
+report::figure ready_margin_v %.4f {
+    expr {[wave::at $time $vout [ready_time]] - [headroom_v]}
 }
 
 report::finish

@@ -47,18 +47,10 @@ report::figure pg_under_080_us %.4f {
     expr {[wave::time_high $time $pg $vout 0.80] * 1e6}
 }
 
-# The comparator decides when the pad driver input pgb falls, several us
-# before the slow pad crosses half the output. pgb can dip at power-up, so
-# the decision is the last fall of pgb before the pad rises.
 report::figure vref_err_pct %.3f {
     set final [wave::mean $time $vref $start $stop]
     set padRise [wave::first_crossing $time $pgMargin 0 rise]
-    set falls [wave::crossings $time [wave::difference $pgb [wave::scaled $vout 0.5]] 0 fall]
-    set falls [lmap edge $falls {if {$edge > $padRise} continue; set edge}]
-    if {[llength $falls] == 0} {
-        error "pgb never falls before the pad rises"
-    }
-    set decided [lindex $falls end]
+    set decided [wave::decision $time $pgb $vout $padRise]
     if {$final <= 0} {
         error "settled reference $final is not positive"
     }

@@ -124,6 +124,25 @@ proc wave::time_high {time values supply level} {
     return $total
 }
 
+# The comparator's decision reaches the pad driver when its input pgb falls,
+# several us before the slow pad crosses half the supply. pgb can dip at
+# power-up, so the decision is the last fall of pgb before the pad rises,
+# and pgb must still be low when the pad rises.
+proc wave::decision {time pgb supply padRise} {
+    set margin [wave::difference $pgb [wave::scaled $supply 0.5]]
+    set falls [wave::crossings $time $margin 0 fall]
+    set falls [lmap edge $falls {if {$edge > $padRise} continue; set edge}]
+    if {[llength $falls] == 0} {
+        wave::fail "pgb never falls before the pad rises"
+    }
+    set decided [lindex $falls end]
+    set rises [wave::crossings $time $margin 0 rise $decided]
+    if {[llength $rises] > 0 && [lindex $rises 0] <= $padRise} {
+        wave::fail "pgb is high when the pad rises"
+    }
+    return $decided
+}
+
 # Value at time t, linearly interpolated.
 proc wave::at {time values t} {
     wave::check $time $values

@@ -89,6 +89,24 @@ test pg-5 {ready at 90 us finds vref within 0.65 %, at 60 us within 4.53 %} -bod
     list $code [near [dict get $figures ready_err_pct] 0.647 0.01]
 } -result {0 1}
 
+test pg-6 {the decision is the last fall of pgb before the pad rises, not the power-up dip} -body {
+    lassign [measure pg pg_ramp.raw] code figures
+    list $code [near [dict get $figures decide_v] 0.84 0.001]
+} -result {0 1}
+
+test pg-7 {pgb that falls only after the pad rises leaves no decision and fails} -body {
+    lassign [measure pg pg_late_decision.raw] code figures
+    list [expr {$code != 0}] [dict exists $figures decide_v] [near [dict get $figures rise_v] 0.86 0.001]
+} -result {1 0 1}
+
+test pg-8 {ready before the headroom gives a negative margin, ready after it a positive one} -body {
+    lassign [measure pg pg_ramp.raw] codeEarly early
+    lassign [measure pg pg_late_ready.raw] codeLate late
+    list $codeEarly [near [dict get $early headroom_v] 0.65 0.001] \
+        [near [dict get $early ready_v] 0.60 0.001] [near [dict get $early ready_margin_v] -0.05 0.001] \
+        $codeLate [near [dict get $late ready_v] 0.90 0.001] [near [dict get $late ready_margin_v] 0.25 0.001]
+} -result {0 1 1 1 0 1 1}
+
 test pg-2 {the ASCII raw file gives the same thresholds} -body {
     lassign [measure pg pg_ramp_ascii.raw] code figures
     list $code [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures hyst_v] 0.10 0.001]
@@ -177,6 +195,8 @@ foreach {name raw} {
     complex complex.raw
     missing-signal pg_missing_signal.raw
     missing-ready pg_missing_ready.raw
+    missing-pgb pg_missing_pgb.raw
+    missing-tail pg_missing_tail.raw
 } {
     test broken-$name "$raw fails with no figure" -body {
         lassign [measure pg $raw] code figures

@@ -10,260 +10,251 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=pg}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=tap1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {Divider unit 1 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 1 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=tap2}
 C {lab_pin.sym} 400 30 0 1 {name=l5 lab=tap1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vss}
-T {Divider unit 2 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R3 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 2 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R3 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l7 lab=tap3}
 C {lab_pin.sym} 800 30 0 1 {name=l8 lab=tap2}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=vss}
-T {Divider unit 3 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 3 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l10 lab=tap4}
 C {lab_pin.sym} 1200 30 0 1 {name=l11 lab=tap3}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=vss}
-T {Divider unit 4 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 4 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l13 lab=tap5}
 C {lab_pin.sym} 1600 30 0 1 {name=l14 lab=tap4}
 C {lab_pin.sym} 1580 0 0 0 {name=l15 lab=vss}
-T {Divider unit 5 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 5 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l16 lab=tap6}
 C {lab_pin.sym} 2000 30 0 1 {name=l17 lab=tap5}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}
-T {Divider unit 6 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R7 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 6 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R7 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l19 lab=tap7}
 C {lab_pin.sym} 0 230 0 1 {name=l20 lab=tap6}
 C {lab_pin.sym} -20 200 0 0 {name=l21 lab=vss}
-T {Divider unit 7 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R8 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 7 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R8 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l22 lab=tap8}
 C {lab_pin.sym} 400 230 0 1 {name=l23 lab=tap7}
 C {lab_pin.sym} 380 200 0 0 {name=l24 lab=vss}
-T {Divider unit 8 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R9 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 8 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R9 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 1 {name=l25 lab=tap9}
 C {lab_pin.sym} 800 230 0 1 {name=l26 lab=tap8}
 C {lab_pin.sym} 780 200 0 0 {name=l27 lab=vss}
-T {Divider unit 9 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R10 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 9 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R10 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l28 lab=tap10}
 C {lab_pin.sym} 1200 230 0 1 {name=l29 lab=tap9}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=vss}
-T {Divider unit 10 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R11 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 10 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R11 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l31 lab=tap11}
 C {lab_pin.sym} 1600 230 0 1 {name=l32 lab=tap10}
 C {lab_pin.sym} 1580 200 0 0 {name=l33 lab=vss}
-T {Divider unit 11 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=R12 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 11 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=R12 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 170 0 1 {name=l34 lab=tap12}
 C {lab_pin.sym} 2000 230 0 1 {name=l35 lab=tap11}
 C {lab_pin.sym} 1980 200 0 0 {name=l36 lab=vss}
-T {Divider unit 12 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R13 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 12 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R13 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l37 lab=tap13}
 C {lab_pin.sym} 0 430 0 1 {name=l38 lab=tap12}
 C {lab_pin.sym} -20 400 0 0 {name=l39 lab=vss}
-T {Divider unit 13 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R14 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 13 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R14 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 370 0 1 {name=l40 lab=tap14}
 C {lab_pin.sym} 400 430 0 1 {name=l41 lab=tap13}
 C {lab_pin.sym} 380 400 0 0 {name=l42 lab=vss}
-T {Divider unit 14 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R15 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 14 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R15 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 1 {name=l43 lab=tap15}
 C {lab_pin.sym} 800 430 0 1 {name=l44 lab=tap14}
 C {lab_pin.sym} 780 400 0 0 {name=l45 lab=vss}
-T {Divider unit 15 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R16 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 15 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R16 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 0 1 {name=l46 lab=tap16}
 C {lab_pin.sym} 1200 430 0 1 {name=l47 lab=tap15}
 C {lab_pin.sym} 1180 400 0 0 {name=l48 lab=vss}
-T {Divider unit 16 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=R17 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 16 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=R17 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 370 0 1 {name=l49 lab=tap17}
 C {lab_pin.sym} 1600 430 0 1 {name=l50 lab=tap16}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=vss}
-T {Divider unit 17 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=R18 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 17 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=R18 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 370 0 1 {name=l52 lab=tap18}
 C {lab_pin.sym} 2000 430 0 1 {name=l53 lab=tap17}
 C {lab_pin.sym} 1980 400 0 0 {name=l54 lab=vss}
-T {Divider unit 18 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R19 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 18 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R19 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l55 lab=tap19}
 C {lab_pin.sym} 0 630 0 1 {name=l56 lab=tap18}
 C {lab_pin.sym} -20 600 0 0 {name=l57 lab=vss}
-T {Divider unit 19 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R20 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 19 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R20 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 0 1 {name=l58 lab=tap20}
 C {lab_pin.sym} 400 630 0 1 {name=l59 lab=tap19}
 C {lab_pin.sym} 380 600 0 0 {name=l60 lab=vss}
-T {Divider unit 20 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R21 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 20 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R21 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 1 {name=l61 lab=tap21}
 C {lab_pin.sym} 800 630 0 1 {name=l62 lab=tap20}
 C {lab_pin.sym} 780 600 0 0 {name=l63 lab=vss}
-T {Divider unit 21 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R22 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 21 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R22 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 570 0 1 {name=l64 lab=tap22}
 C {lab_pin.sym} 1200 630 0 1 {name=l65 lab=tap21}
 C {lab_pin.sym} 1180 600 0 0 {name=l66 lab=vss}
-T {Divider unit 22 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R23 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 22 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R23 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 570 0 1 {name=l67 lab=tap23}
 C {lab_pin.sym} 1600 630 0 1 {name=l68 lab=tap22}
 C {lab_pin.sym} 1580 600 0 0 {name=l69 lab=vss}
-T {Divider unit 23 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=R24 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 23 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=R24 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l70 lab=tap24}
 C {lab_pin.sym} 2000 630 0 1 {name=l71 lab=tap23}
 C {lab_pin.sym} 1980 600 0 0 {name=l72 lab=vss}
-T {Divider unit 24 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R25 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 24 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R25 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 1 {name=l73 lab=tap25}
 C {lab_pin.sym} 0 830 0 1 {name=l74 lab=tap24}
 C {lab_pin.sym} -20 800 0 0 {name=l75 lab=vss}
-T {Divider unit 25 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R26 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 25 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R26 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 770 0 1 {name=l76 lab=tap26}
 C {lab_pin.sym} 400 830 0 1 {name=l77 lab=tap25}
 C {lab_pin.sym} 380 800 0 0 {name=l78 lab=vss}
-T {Divider unit 26 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R27 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 26 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R27 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 770 0 1 {name=l79 lab=tap27}
 C {lab_pin.sym} 800 830 0 1 {name=l80 lab=tap26}
 C {lab_pin.sym} 780 800 0 0 {name=l81 lab=vss}
-T {Divider unit 27 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=R28 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 27 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=R28 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 770 0 1 {name=l82 lab=tap28}
 C {lab_pin.sym} 1200 830 0 1 {name=l83 lab=tap27}
 C {lab_pin.sym} 1180 800 0 0 {name=l84 lab=vss}
-T {Divider unit 28 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=R29 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 28 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 800 0 0 {name=R29 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 770 0 1 {name=l85 lab=tap29}
 C {lab_pin.sym} 1600 830 0 1 {name=l86 lab=tap28}
 C {lab_pin.sym} 1580 800 0 0 {name=l87 lab=vss}
-T {Divider unit 29 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=R30 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 29 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 800 0 0 {name=R30 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 770 0 1 {name=l88 lab=tap30}
 C {lab_pin.sym} 2000 830 0 1 {name=l89 lab=tap29}
 C {lab_pin.sym} 1980 800 0 0 {name=l90 lab=vss}
-T {Divider unit 30 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=R31 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 30 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=R31 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 970 0 1 {name=l91 lab=tap31}
 C {lab_pin.sym} 0 1030 0 1 {name=l92 lab=tap30}
 C {lab_pin.sym} -20 1000 0 0 {name=l93 lab=vss}
-T {Divider unit 31 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=R32 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 31 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=R32 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 970 0 1 {name=l94 lab=tap32}
 C {lab_pin.sym} 400 1030 0 1 {name=l95 lab=tap31}
 C {lab_pin.sym} 380 1000 0 0 {name=l96 lab=vss}
-T {Divider unit 32 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R33 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 32 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=R33 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 970 0 1 {name=l97 lab=tap33}
 C {lab_pin.sym} 800 1030 0 1 {name=l98 lab=tap32}
 C {lab_pin.sym} 780 1000 0 0 {name=l99 lab=vss}
-T {Divider unit 33 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R34 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 33 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1000 0 0 {name=R34 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l100 lab=tap34}
 C {lab_pin.sym} 1200 1030 0 1 {name=l101 lab=tap33}
 C {lab_pin.sym} 1180 1000 0 0 {name=l102 lab=vss}
-T {Divider unit 34 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R35 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 34 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R35 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l103 lab=tap35}
 C {lab_pin.sym} 1600 1030 0 1 {name=l104 lab=tap34}
 C {lab_pin.sym} 1580 1000 0 0 {name=l105 lab=vss}
-T {Divider unit 35 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R36 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 35 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=R36 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 970 0 1 {name=l106 lab=tap36}
 C {lab_pin.sym} 2000 1030 0 1 {name=l107 lab=tap35}
 C {lab_pin.sym} 1980 1000 0 0 {name=l108 lab=vss}
-T {Divider unit 36 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R37 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 36 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R37 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l109 lab=tap37}
 C {lab_pin.sym} 0 1230 0 1 {name=l110 lab=tap36}
 C {lab_pin.sym} -20 1200 0 0 {name=l111 lab=vss}
-T {Divider unit 37 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R38 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 37 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R38 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1170 0 1 {name=l112 lab=tap38}
 C {lab_pin.sym} 400 1230 0 1 {name=l113 lab=tap37}
 C {lab_pin.sym} 380 1200 0 0 {name=l114 lab=vss}
-T {Divider unit 38 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R39 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 38 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R39 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l115 lab=tap39}
 C {lab_pin.sym} 800 1230 0 1 {name=l116 lab=tap38}
 C {lab_pin.sym} 780 1200 0 0 {name=l117 lab=vss}
-T {Divider unit 39 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R40 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 39 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R40 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l118 lab=tap40}
 C {lab_pin.sym} 1200 1230 0 1 {name=l119 lab=tap39}
 C {lab_pin.sym} 1180 1200 0 0 {name=l120 lab=vss}
-T {Divider unit 40 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R41 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 40 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R41 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1170 0 1 {name=l121 lab=tap41}
 C {lab_pin.sym} 1600 1230 0 1 {name=l122 lab=tap40}
 C {lab_pin.sym} 1580 1200 0 0 {name=l123 lab=vss}
-T {Divider unit 41 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R42 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 41 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R42 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1170 0 1 {name=l124 lab=tap42}
 C {lab_pin.sym} 2000 1230 0 1 {name=l125 lab=tap41}
 C {lab_pin.sym} 1980 1200 0 0 {name=l126 lab=vss}
-T {Divider unit 42 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=R43 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 42 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=R43 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l127 lab=tap43}
 C {lab_pin.sym} 0 1430 0 1 {name=l128 lab=tap42}
 C {lab_pin.sym} -20 1400 0 0 {name=l129 lab=vss}
-T {Divider unit 43 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=R44 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 43 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=R44 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l130 lab=tap44}
 C {lab_pin.sym} 400 1430 0 1 {name=l131 lab=tap43}
 C {lab_pin.sym} 380 1400 0 0 {name=l132 lab=vss}
-T {Divider unit 44 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 450 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1400 0 0 {name=R45 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 44 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 450 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1400 0 0 {name=R45 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1370 0 1 {name=l133 lab=tap45}
 C {lab_pin.sym} 800 1430 0 1 {name=l134 lab=tap44}
 C {lab_pin.sym} 780 1400 0 0 {name=l135 lab=vss}
-T {Divider unit 45 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 850 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1400 0 0 {name=R46 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 45 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 850 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1400 0 0 {name=R46 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1370 0 1 {name=l136 lab=tap46}
 C {lab_pin.sym} 1200 1430 0 1 {name=l137 lab=tap45}
 C {lab_pin.sym} 1180 1400 0 0 {name=l138 lab=vss}
-T {Divider unit 46 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1250 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1400 0 0 {name=R47 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 46 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1250 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1400 0 0 {name=R47 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1370 0 1 {name=l139 lab=tap47}
 C {lab_pin.sym} 1600 1430 0 1 {name=l140 lab=tap46}
 C {lab_pin.sym} 1580 1400 0 0 {name=l141 lab=vss}
-T {Divider unit 47 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 1650 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1400 0 0 {name=R48 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 47 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 1650 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1400 0 0 {name=R48 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1370 0 1 {name=l142 lab=tap48}
 C {lab_pin.sym} 2000 1430 0 1 {name=l143 lab=tap47}
 C {lab_pin.sym} 1980 1400 0 0 {name=l144 lab=vss}
-T {Divider unit 48 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 2050 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=R49 W=0.35 L=332 model=res_high_po spiceprefix=X mult=1}
+T {Divider unit 48 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 2050 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=R49 W=0.35 L=166 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 0 1630 0 1 {name=l146 lab=tap48}
 C {lab_pin.sym} -20 1600 0 0 {name=l147 lab=vss}
-T {Divider unit 49 of 49, about 0.33 Mohm. Identical units set the ratio, and the string draws about 54 nA at 0.87 V.} 50 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 1 {name=l148 lab=vdd}
-C {lab_pin.sym} 400 1630 0 1 {name=l149 lab=tap18}
-T {Speed-up capacitor from vdd to tap 18. At 15 x 15 um it cancels most of the lag that the substrate capacitance of the string causes on the 0.01 V/us ramp, and the taps settle within a few mV of their ratio about 15 us after a fast step to 0.7 V.} 450 1540 0 0 0.2 0.2 {}
-C {capa.sym} 800 1600 0 0 {name=CW1 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
-C {lab_pin.sym} 800 1570 0 1 {name=l150 lab=tap18}
-C {lab_pin.sym} 800 1630 0 1 {name=l151 lab=vss}
-T {Estimated wire load, MIM bottom plate to substrate.} 850 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 1600 0 0 {name=MN1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {Divider unit 49 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1570 0 1 {name=l152 lab=tap16}
 C {lab_pin.sym} 1180 1600 0 0 {name=l153 lab=pgb}
 C {lab_pin.sym} 1220 1630 0 1 {name=l154 lab=sense}

@@ -83,14 +83,19 @@ proc dead_case {path} {
 
 # PG RAMP: 0.01 V/us up to 1.05 V, hold 5 us, down to 0.7 V; pg follows vout
 # above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
-# (1 - exp(-t/20us)) and ready rising to vout at readyTime
-proc pg_case {path rise fall {format binary} {readyTime 60e-6}} {
+# (1 - exp(-t/20us)) and ready rising to vout at readyTime; the driver input
+# pgb falls at decideTime until pg falls, with a power-up dip from 20 to
+# 20.5 us; the tail sits at min(vout, 0.55 V), so with 0.1 V above the tail
+# at the decision the headroom is 0.65 V
+proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6}} {
     set step 10e-9
     set time {}
     set vout {}
     set pg {}
     set vref {}
     set ready {}
+    set pgb {}
+    set tail {}
     set high 0
     for {set index 0} {$index * $step <= 140e-6} {incr index} {
         set t [expr {$index * $step}]
@@ -111,8 +116,16 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6}} {
         lappend pg [expr {$high ? $v : 0.0}]
         lappend vref [expr {0.3 * (1 - exp(-$t / 20e-6))}]
         lappend ready [expr {$t >= $readyTime ? $v : 0.0}]
+        if {$t >= $decideTime} {
+            set decided [expr {$t <= 105e-6 || $high}]
+        } else {
+            set decided [expr {$t >= 20e-6 && $t < 20.5e-6}]
+        }
+        lappend pgb [expr {$decided ? 0.0 : $v}]
+        lappend tail [expr {min($v, 0.55)}]
     }
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready)} [list $time $vout $pg $vref $ready] $format
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
+        [list $time $vout $pg $vref $ready $pgb $tail] $format
 }
 
 # PG EDGES: a slow pg edge with 20 mV of supply ripple, and pg that drops
@@ -130,7 +143,9 @@ proc edge_case {path chatter} {
     }
     set pg [samples $stop $step $body]
     set vref [samples $stop $step {expr {0.3}}]
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready)} [list $time $vout $pg $vref $vout]
+    set pgb [samples $stop $step {expr {$t < 3e-6 ? 1.2 : 0.0}}]
+    set tail [samples $stop $step {expr {0.9}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} [list $time $vout $pg $vref $vout $pgb $tail]
 }
 
 # NO LOAD: overshoot to a peak then settle, with the peak early or late
@@ -224,6 +239,7 @@ dead_case [file join $folder startup_dead.raw]
 pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
 pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
+pg_case [file join $folder pg_late_decision.raw] 0.86 0.76 binary 60e-6 87e-6
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
 noload_case [file join $folder noload_early.raw] 4e-6
@@ -253,9 +269,12 @@ set handle [open [file join $folder pg_missing_signal.raw] wb]
 puts -nonewline $handle [string map {v(pg) v(xx)} $text]
 close $handle
 
-# MISSING NEW SIGNALS: the pg ramp without v(ready), the start-up without v(pgb)
+# MISSING NEW SIGNALS: the pg ramp without v(ready), v(pgb) or v(tail), the
+# start-up without v(pgb)
 foreach {source target from} {
     pg_ramp.raw pg_missing_ready.raw v(ready)
+    pg_ramp.raw pg_missing_pgb.raw v(pgb)
+    pg_ramp.raw pg_missing_tail.raw v(tail)
     startup_antiphase.raw startup_missing_pgb.raw v(pgb)
 } {
     set handle [open [file join $folder $source] rb]
