@@ -56,8 +56,11 @@ doc/layout_%.png: build/layout/%.gds tools/generate_layout_picture.py
 	$(PYTHON_EXE) tools/generate_layout_picture.py $< $@ 800 400
 
 # SIMULATION
-sim: netlist
-	signoff sim signoff/copstart.toml startup --corner tt
+# One start-up transient of the whole converter at tt and 200 mV, with the
+# drawn core extracted from its layouts, as the sign-off runs it.
+sim: netlist layout
+	signoff sim signoff/copstart.toml startup --corner tt --at vdd=0.2 --at tank_series=0 \
+		--samples 0 --out build/sim
 
 # RECORDS
 # Sweeps of the converter for the datasheet, run outside CI. signoff sim
