@@ -255,6 +255,7 @@ C {lab_pin.sym} 0 1570 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 0 1630 0 1 {name=l146 lab=tap48}
 C {lab_pin.sym} -20 1600 0 0 {name=l147 lab=vss}
 T {Divider unit 49 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 1600 0 0 {name=MN1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l152 lab=tap16}
 C {lab_pin.sym} 1180 1600 0 0 {name=l153 lab=pgb}
 C {lab_pin.sym} 1220 1630 0 1 {name=l154 lab=sense}
