@@ -10,7 +10,7 @@ pg bench: reference and pgcomp on a slow vout ramp
 * source about as weak as the pump at 150 mV.
 .param weak = 0
 .param ramp = 0
-.param rate = 0.002
+.param rate = 0.001
 .param slope = {rate * 1e6}
 .param tup = {0.3u + 0.35 / slope}
 .param tdown = {tup + 5u + 0.55 / slope}

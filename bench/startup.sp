@@ -18,7 +18,8 @@ xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank series={tank_series} srf={tank_srf}
 * The load sink fades out below 0.1 V, as a real load does, so that it
 * cannot pull vout below ground before the pump runs.
 .param iload = 1u
-cout vout 0 5p
+.param cout = 5p
+cout vout 0 {cout}
 vload vout load 0
 bload load 0 i = {iload} * tanh(max(v(load), 0) / 25m)
 cpg pg 0 6p  $ pad and microcontroller input

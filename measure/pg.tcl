@@ -21,18 +21,34 @@ proc fall_time {} {
 }
 
 # ready is taken from vout = 0.5 V on, because below that the logic that
-# drives it cannot hold a level and it follows the supply.
+# drives it cannot hold a level and it follows the supply. A ready already
+# high there is taken as released at 0.5 V.
 proc ready_time {} {
     global time vout ready
     set powered [wave::first_crossing $time $vout 0.5 rise]
+    if {[wave::at $time $ready $powered] > 0.25} {
+        return $powered
+    }
     wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered
 }
 
-# The comparator decides correctly once its tail source is out of triode,
-# 0.1 V (about 4 kT/q) above the tail node as it sits at the decision.
-proc headroom_v {} {
+# The comparator's output is valid while its tail source has 0.05 V (about
+# 2 kT/q, where it carries about 85 % of its current) between vout and the
+# tail node. Its headroom level is the vout from which that holds up to the
+# decision.
+proc headroom_time {} {
     global time vout pgb tail
-    expr {[wave::at $time $tail [wave::decision $time $pgb $vout [rise_time]]] + 0.1}
+    set decided [wave::decision $time $pgb $vout [rise_time]]
+    set room [wave::difference $vout $tail]
+    if {[wave::at $time $room $decided] < 0.05} {
+        wave::fail "the comparator has no headroom at its decision"
+    }
+    set rises [wave::crossings $time $room 0.05 rise]
+    set rises [lmap edge $rises {if {$edge > $decided} continue; set edge}]
+    if {[llength $rises] == 0} {
+        return [lindex $time 0]
+    }
+    lindex $rises end
 }
 
 # THRESHOLDS
@@ -75,10 +91,10 @@ report::figure ready_v %.4f {
     wave::at $time $vout [ready_time]
 }
 report::figure headroom_v %.4f {
-    headroom_v
+    wave::at $time $vout [headroom_time]
 }
 report::figure ready_margin_v %.4f {
-    expr {[wave::at $time $vout [ready_time]] - [headroom_v]}
+    expr {[wave::at $time $vout [ready_time]] - [wave::at $time $vout [headroom_time]]}
 }
 
 report::finish

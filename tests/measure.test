@@ -99,6 +99,11 @@ test pg-7 {pgb that falls only after the pad rises leaves no decision and fails}
     list [expr {$code != 0}] [dict exists $figures decide_v] [near [dict get $figures rise_v] 0.86 0.001]
 } -result {1 0 1}
 
+test pg-9 {a comparator with headroom from the start takes the first sample} -body {
+    lassign [measure pg pg_slow_edge.raw] code figures
+    list $code [near [dict get $figures headroom_v] 1.2 0.021]
+} -result {0 1}
+
 test pg-8 {ready before the headroom gives a negative margin, ready after it a positive one} -body {
     lassign [measure pg pg_ramp.raw] codeEarly early
     lassign [measure pg pg_late_ready.raw] codeLate late

@@ -195,12 +195,12 @@ C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=delay}
 C {lab_pin.sym} 1620 1830 0 1 {name=l235a lab=vss}
 C {lab_pin.sym} 1620 1800 0 1 {name=l235b lab=vss}
 T {Delay capacitor, about 15 fF, matched to the delay of the 2 x 2 um MIM capacitor it replaced. It keeps the delay node low while vdd ramps, before detect has current, and sets the delay to a few vref time constants. A PMOS with its well, source and drain on vss stays in accumulation over the node's swing, so its capacitance is nearly constant.} 1650 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MP9 L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MP9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 1 {name=l235 lab=supply}
 C {lab_pin.sym} 1980 1800 0 0 {name=l236 lab=vref}
 C {lab_pin.sym} 2020 1770 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 2020 1800 0 1 {name=l238 lab=vdd}
-T {Supply detector. It conducts the MN12 current once vdd is about one PMOS VSG above vref (0.67 V at tt, 0.82 V at slow_cold), where stack B has the headroom to carry its full current and vref is near its final value.} 2050 1740 0 0 0.2 0.2 {}
+T {Supply detector, the L of the comparator pair at eight times its current density. It conducts the MN12 current once vdd is about one PMOS VSG above vref, about 0.67 V at tt and 0.8 V at slow_cold, where the comparator has the headroom to decide and vref is near its final value.} 2050 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MN12 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l239 lab=supply}
 C {lab_pin.sym} -20 2000 0 0 {name=l240 lab=biasn}

@@ -85,8 +85,8 @@ proc dead_case {path} {
 # above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
 # (1 - exp(-t/20us)) and ready rising to vout at readyTime; the driver input
 # pgb falls at decideTime until pg falls, with a power-up dip from 20 to
-# 20.5 us; the tail sits at min(vout, 0.55 V), so with 0.1 V above the tail
-# at the decision the headroom is 0.65 V
+# 20.5 us; the tail sits at min(vout, 0.6 V), so the tail has 0.05 V from
+# vout = 0.65 V on
 proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6}} {
     set step 10e-9
     set time {}
@@ -122,7 +122,7 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6
             set decided [expr {$t >= 20e-6 && $t < 20.5e-6}]
         }
         lappend pgb [expr {$decided ? 0.0 : $v}]
-        lappend tail [expr {min($v, 0.55)}]
+        lappend tail [expr {min($v, 0.6)}]
     }
     write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
         [list $time $vout $pg $vref $ready $pgb $tail] $format
