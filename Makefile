@@ -73,6 +73,8 @@ RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
 RECORD_SRF := 100e6,150e6,200e6,250e6,300e6
 RECORD_SRF_VDD := 0.150,0.200
 RECORD_SAMPLES := 30
+RECORD_PG_RATES := 0.001,0.0005
+RECORD_SKEW_CORNERS := fs_hot,sf_cold
 RECORD_JOBS := 3
 RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
 	$(wildcard spice/*.spice measure/*.tcl)
@@ -98,10 +100,18 @@ build/record/srf.log: bench/startup.sp $(RECORD_INPUTS)
 		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/srf > $@.part 2>&1 || true
 	@mv $@.part $@
 
+# The thresholds at the static rate and at half of it, to show that the
+# static rate is slow enough.
 build/record/pg.log: bench/pg.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
-	$(SIGNOFF_SIM) pg --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) --at weak=0 \
-		-j $(RECORD_JOBS) --out build/record/pg > $@.part 2>&1 || true
+	$(SIGNOFF_SIM) pg --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) --at weak=0 --at ramp=0 \
+		--at rate=$(RECORD_PG_RATES) -j $(RECORD_JOBS) --out build/record/pg > $@.part 2>&1 || true
+	@mv $@.part $@
+
+build/record/pg_skew.log: bench/pg.sp $(RECORD_INPUTS) signoff/crossings.toml
+	@mkdir -p $(@D)
+	signoff sim signoff/crossings.toml pg --corner $(RECORD_SKEW_CORNERS) --samples 0 --at weak=0 --at ramp=0 \
+		--at rate=$(RECORD_PG_RATES) -j $(RECORD_JOBS) --out build/record/pg_skew > $@.part 2>&1 || true
 	@mv $@.part $@
 
 # A failed model bench leaves no parameters, which fails tools/model_sweep.tcl.
@@ -123,8 +133,11 @@ record-model: build/record/model.log
 record-srf: build/record/srf.log
 	tclsh tools/record.tcl srf $< record/vout_vs_srf.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_SRF_VDD) srf=$(RECORD_SRF)
 
-record-pg: build/record/pg.log
-	tclsh tools/record.tcl pg $< record/pg_thresholds.csv corners=$(RECORD_CORNERS) samples=$(RECORD_SAMPLES)
+record-pg: build/record/pg.log build/record/pg_skew.log
+	tclsh tools/record.tcl pg build/record/pg.log record/pg_thresholds.csv corners=$(RECORD_CORNERS) \
+		samples=$(RECORD_SAMPLES) rate=$(RECORD_PG_RATES)
+	tclsh tools/record.tcl pg build/record/pg_skew.log record/pg_thresholds_skew.csv \
+		corners=$(RECORD_SKEW_CORNERS) samples=0 rate=$(RECORD_PG_RATES)
 
 # PLOTS
 # ngspice draws the datasheet's curves through gnuplot from the records and

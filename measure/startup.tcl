@@ -46,6 +46,9 @@ report::figure pg_edges %d {
 report::figure pg_under_080_us %.4f {
     expr {[wave::time_high $time $pg $vout 0.80] * 1e6}
 }
+report::figure vout_after_pg_v %.4f {
+    wave::extreme $time $vout [wave::first_crossing $time $pgMargin 0 rise] $stop min
+}
 
 report::figure vref_err_pct %.3f {
     set final [wave::mean $time $vref $start $stop]

@@ -34,11 +34,12 @@ test startup-1 {known answers of the start-up case} -body {
         [near [dict get $figures pg_rise_v] 1.1919 0.001] \
         [dict get $figures pg_edges] \
         [near [dict get $figures pg_under_080_us] 0.0 1e-9] \
+        [near [dict get $figures vout_after_pg_v] 1.1919 0.001] \
         [near [dict get $figures vref_err_pct] 13.532 0.01] \
         [near [dict get $figures phase_deg] 180 0.5] \
         [near [dict get $figures amplitude_v] 0.4 0.002] \
         [near [dict get $figures frequency_mhz] 30 0.05]
-} -result {0 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test startup-2 {a lagging quarter cycle reads 90 degrees (ASCII raw)} -body {
     lassign [measure startup startup_quadrature.raw] code figures
@@ -54,14 +55,15 @@ test startup-4 {power-good that never rises leaves its figures out} -body {
     lassign [measure startup startup_no_pg.raw] code figures
     list $code [dict exists $figures pg_rise_v] [dict exists $figures vref_err_pct] \
         [dict get $figures pg_edges] [near [dict get $figures vout_v] 1.2 0.001] \
-        [near [dict get $figures pg_under_080_us] 0.0 1e-9]
-} -result {0 0 0 0 1 1}
+        [near [dict get $figures pg_under_080_us] 0.0 1e-9] [dict exists $figures vout_after_pg_v]
+} -result {0 0 0 0 1 1 0}
 
 test startup-6 {pg high from 0.5 us is early until vout reaches 0.80 V at 1.099 us} -body {
     lassign [measure startup startup_early_pg.raw] code figures
     list $code [near [dict get $figures pg_under_080_us] 0.599 0.002] \
-        [near [dict get $figures pg_rise_v] 0.472 0.002]
-} -result {0 1 1}
+        [near [dict get $figures pg_rise_v] 0.472 0.002] \
+        [near [dict get $figures vout_after_pg_v] 0.472 0.002]
+} -result {0 1 1 1}
 
 test startup-7 {a raw file without the driver input pgb fails} -body {
     lassign [measure startup startup_missing_pgb.raw] code figures

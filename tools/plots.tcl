@@ -119,6 +119,7 @@ lappend deck "gnuplot doc/plot_model tt slow_cold fast_hot model_tt model_slow_c
 
 # POWER-GOOD THRESHOLDS
 lappend deck "setplot new"
+set pg [select $pg rate_v_per_us 0.0010]
 set pg [lmap row $pg {if {[dict get $row sample] eq "nominal"} continue; set row}]
 lappend deck [compose sample [column [select $pg corner tt] sample]]
 foreach corner $corners {
@@ -131,7 +132,7 @@ lappend deck \
     "set plotstyle=pointplot" \
     "gnuplot doc/plot_pg rise_tt rise_slow_cold rise_fast_hot fall_tt fall_slow_cold fall_fast_hot vs sample\
         xlimit 0 48 ylimit 0.55 1.0\
-        title 'pg thresholds per mismatch sample, pg bench, schematic (make record-pg)'\
+        title 'pg thresholds per mismatch sample, pg bench at 0.001 V/us, schematic (make record-pg)'\
         xlabel 'sample' ylabel 'vout (V)'" \
     quit .endc .end
 
