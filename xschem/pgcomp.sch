@@ -279,13 +279,13 @@ C {lab_pin.sym} -20 1800 0 0 {name=l165 lab=ibias}
 C {lab_pin.sym} 20 1770 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 20 1800 0 1 {name=l167 lab=vdd}
 T {Tail source, two units, so each input branch carries one bias current.} 50 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MP3 L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MP3 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 1 {name=l168 lab=left}
 C {lab_pin.sym} 380 1800 0 0 {name=l169 lab=sense}
 C {lab_pin.sym} 420 1770 0 1 {name=l170 lab=tail}
 C {lab_pin.sym} 420 1800 0 1 {name=l171 lab=vdd}
-T {Input pair, 32 um2 at W/L = 32. The low current density keeps the tail within about 0.4 V of vref at ss, 0 C, so the comparator has headroom at 0.8 V with vref at 0.36 V. The well stays on vdd, because a well on the tail gave a rising threshold of 0.64 V at fs, 70 C.} 450 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MP4 L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Input pair, 16 um2 at W/L = 16. The low current density keeps the tail within about 0.4 V of vref at ss, 0 C, so the comparator has headroom near 0.8 V with vref at 0.36 V. A larger gate matched better but coupled more of a vdd ramp into vref through its well. The well stays on vdd, because a well on the tail gave a rising threshold of 0.64 V at fs, 70 C, and L stays at 1 um, because L = 0.5 um decided at 0.58 V there.} 450 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MP4 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1830 0 1 {name=l172 lab=right}
 C {lab_pin.sym} 780 1800 0 0 {name=l173 lab=vin_ref}
 C {lab_pin.sym} 820 1770 0 1 {name=l174 lab=tail}
@@ -327,12 +327,12 @@ C {lab_pin.sym} 780 2000 0 0 {name=l197 lab=ibias}
 C {lab_pin.sym} 820 1970 0 1 {name=l198 lab=vdd}
 C {lab_pin.sym} 820 2000 0 1 {name=l199 lab=vdd}
 T {Replica tail, two devices at the unit density (W/L = 1/2) with four times the unit area, so that room trips at a well-defined fraction.} 850 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2000 0 0 {name=MP6 L=1 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2000 0 0 {name=MP6 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2030 0 1 {name=l200 lab=rdrain}
 C {lab_pin.sym} 1180 2000 0 0 {name=l201 lab=vin_ref}
 C {lab_pin.sym} 1220 1970 0 1 {name=l202 lab=rtail}
 C {lab_pin.sym} 1220 2000 0 1 {name=l203 lab=vdd}
-T {Replica input device at vref, the size of one input device.} 1250 1940 0 0 0.2 0.2 {}
+T {Replica input device at vref, with the W/L of the pair and a quarter of its area, to couple little of vdd into vref.} 1250 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2000 0 0 {name=MN5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l204 lab=rdrain}
 C {lab_pin.sym} 1580 2000 0 0 {name=l205 lab=rdrain}

@@ -14,25 +14,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=a1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Native stack A (4 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 54 nA at tt. That current against the small gate area on vref lets vref settle within about 5 us at ss, 0 C.} 50 -60 0 0 0.2 0.2 {}
+T {Native stack A (3 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 77 nA at tt. That current against the gate area on vref lets vref settle within about 3 us at ss, 0 C.} 50 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 0 0 0 {name=MA2 L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=a1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vref}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=a2}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {Native stack A (4 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 54 nA at tt. That current against the small gate area on vref lets vref settle within about 5 us at ss, 0 C.} 450 -60 0 0 0.2 0.2 {}
+T {Native stack A (3 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 77 nA at tt. That current against the gate area on vref lets vref settle within about 3 us at ss, 0 C.} 450 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=MA3 L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=a2}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vref}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=a3}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vref}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
-T {Native stack A (4 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 54 nA at tt. That current against the small gate area on vref lets vref settle within about 5 us at ss, 0 C.} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=MA4 L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=a3}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vref}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vref}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {Native stack A (4 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 54 nA at tt. That current against the small gate area on vref lets vref settle within about 5 us at ss, 0 C.} 1250 -60 0 0 0.2 0.2 {}
+T {Native stack A (3 in series, W = 4 um, common gate) sets the reference current at zero VGS, about 77 nA at tt. That current against the gate area on vref lets vref settle within about 3 us at ss, 0 C.} 850 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 800 0 0 {name=MB1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=bias}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vref}
@@ -165,12 +159,12 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l214 lab=detect}
 C {lab_pin.sym} 2020 1630 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2020 1600 0 1 {name=l216 lab=vss}
 T {Clears the delay node while vref is low. Two copies of the clamp current win against MP3.} 2050 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MP3 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MP3 L=2 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l217 lab=delay}
 C {lab_pin.sym} -20 1800 0 0 {name=l218 lab=bias}
 C {lab_pin.sym} 20 1770 0 1 {name=l219 lab=dmid}
 C {lab_pin.sym} 20 1800 0 1 {name=l220 lab=vdd}
-T {Charges the delay node with one stack B current, so the ready delay follows the settling time of vref over the corners.} 50 1740 0 0 0.2 0.2 {}
+T {Charges the delay node with three stack B currents, so the ready delay follows the settling time of vref over the corners.} 50 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MP15 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 1 {name=l221 lab=dmid}
 C {lab_pin.sym} 380 1800 0 0 {name=l222 lab=dbias}
@@ -189,18 +183,18 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l230 lab=biasn}
 C {lab_pin.sym} 1220 1830 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l232 lab=vss}
 T {Copy of the bias string diode for the series limit, a quarter of a unit (L = 8 um).} 1250 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MC2 L=1.4 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1800 0 0 {name=MC2 L=0.4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1580 1800 0 0 {name=l234 lab=delay}
 C {lab_pin.sym} 1620 1830 0 1 {name=l235a lab=vss}
 C {lab_pin.sym} 1620 1800 0 1 {name=l235b lab=vss}
-T {Delay capacitor, about 15 fF, matched to the delay of the 2 x 2 um MIM capacitor it replaced. It keeps the delay node low while vdd ramps, before detect has current, and sets the delay to a few vref time constants. A PMOS with its well, source and drain on vss stays in accumulation over the node's swing, so its capacitance is nearly constant.} 1650 1740 0 0 0.2 0.2 {}
+T {Delay capacitor, about 4 fF. It keeps the delay node low while vdd ramps, before detect has current. A PMOS with its well, source and drain on vss stays in accumulation over the node's swing, so its capacitance is nearly constant.} 1650 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MP9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 1 {name=l235 lab=supply}
-C {lab_pin.sym} 1980 1800 0 0 {name=l236 lab=vref}
+C {lab_pin.sym} 1980 1800 0 0 {name=l236 lab=vrefc}
 C {lab_pin.sym} 2020 1770 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 2020 1800 0 1 {name=l238 lab=vdd}
-T {Supply detector, the L of the comparator pair at eight times its current density. It conducts the MN12 current once vdd is about one PMOS VSG above vref, about 0.67 V at tt and 0.8 V at slow_cold, where the comparator has the headroom to decide and vref is near its final value.} 2050 1740 0 0 0.2 0.2 {}
+T {Supply detector, the L of the comparator pair at eight times its current density. It conducts the MN12 current once vdd is about one PMOS VSG above vref, about 0.67 V at tt and 0.8 V at slow_cold, where the comparator has the headroom to decide. Its gate sits on vrefc, a copy of vref, because its gate-to-source capacitance coupled a fast vdd ramp into vref (16 mV for 0.6 V in 3 us at ss, 0 C).} 2050 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MN12 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l239 lab=supply}
 C {lab_pin.sym} -20 2000 0 0 {name=l240 lab=biasn}
@@ -249,3 +243,94 @@ C {lab_pin.sym} 380 2200 0 0 {name=l268 lab=delayb}
 C {lab_pin.sym} 420 2230 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 420 2200 0 1 {name=l270 lab=vss}
 T {Ready output inverter, minimum width.} 450 2140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3000 0 0 {name=MC1S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l701 lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l702 lab=vrefc}
+C {lab_pin.sym} 20 3030 0 1 {name=l703 lab=c1}
+C {lab_pin.sym} 20 3000 0 1 {name=l704 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 50 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3000 0 0 {name=MC2S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 1 {name=l705 lab=c1}
+C {lab_pin.sym} 380 3000 0 0 {name=l706 lab=vrefc}
+C {lab_pin.sym} 420 3030 0 1 {name=l707 lab=c2}
+C {lab_pin.sym} 420 3000 0 1 {name=l708 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 450 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3000 0 0 {name=MC3S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 1 {name=l709 lab=c2}
+C {lab_pin.sym} 780 3000 0 0 {name=l710 lab=vrefc}
+C {lab_pin.sym} 820 3030 0 1 {name=l711 lab=c3}
+C {lab_pin.sym} 820 3000 0 1 {name=l712 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 850 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3000 0 0 {name=MC4S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 1 {name=l713 lab=c3}
+C {lab_pin.sym} 1180 3000 0 0 {name=l714 lab=vrefc}
+C {lab_pin.sym} 1220 3030 0 1 {name=l715 lab=c4}
+C {lab_pin.sym} 1220 3000 0 1 {name=l716 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 1250 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3000 0 0 {name=MC5S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 1 {name=l717 lab=c4}
+C {lab_pin.sym} 1580 3000 0 0 {name=l718 lab=vrefc}
+C {lab_pin.sym} 1620 3030 0 1 {name=l719 lab=c5}
+C {lab_pin.sym} 1620 3000 0 1 {name=l720 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 1650 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3000 0 0 {name=MC6S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 2970 0 1 {name=l721 lab=c5}
+C {lab_pin.sym} 1980 3000 0 0 {name=l722 lab=vrefc}
+C {lab_pin.sym} 2020 3030 0 1 {name=l723 lab=c6}
+C {lab_pin.sym} 2020 3000 0 1 {name=l724 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 2050 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 3200 0 0 {name=MC7S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l725 lab=c6}
+C {lab_pin.sym} -20 3200 0 0 {name=l726 lab=vrefc}
+C {lab_pin.sym} 20 3230 0 1 {name=l727 lab=c7}
+C {lab_pin.sym} 20 3200 0 1 {name=l728 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 50 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3200 0 0 {name=MC8S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 3170 0 1 {name=l729 lab=c7}
+C {lab_pin.sym} 380 3200 0 0 {name=l730 lab=vrefc}
+C {lab_pin.sym} 420 3230 0 1 {name=l731 lab=c8}
+C {lab_pin.sym} 420 3200 0 1 {name=l732 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 450 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3200 0 0 {name=MC9S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 820 3170 0 1 {name=l733 lab=c8}
+C {lab_pin.sym} 780 3200 0 0 {name=l734 lab=vrefc}
+C {lab_pin.sym} 820 3230 0 1 {name=l735 lab=c9}
+C {lab_pin.sym} 820 3200 0 1 {name=l736 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 850 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 3200 0 0 {name=MC10S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 1 {name=l737 lab=c9}
+C {lab_pin.sym} 1180 3200 0 0 {name=l738 lab=vrefc}
+C {lab_pin.sym} 1220 3230 0 1 {name=l739 lab=c10}
+C {lab_pin.sym} 1220 3200 0 1 {name=l740 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 1250 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 3200 0 0 {name=MC11S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 1 {name=l741 lab=c10}
+C {lab_pin.sym} 1580 3200 0 0 {name=l742 lab=vrefc}
+C {lab_pin.sym} 1620 3230 0 1 {name=l743 lab=c11}
+C {lab_pin.sym} 1620 3200 0 1 {name=l744 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 1650 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 3200 0 0 {name=MC12S L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 1 {name=l745 lab=c11}
+C {lab_pin.sym} 1980 3200 0 0 {name=l746 lab=vrefc}
+C {lab_pin.sym} 2020 3230 0 1 {name=l747 lab=vrefc}
+C {lab_pin.sym} 2020 3200 0 1 {name=l748 lab=vss}
+T {Native stack C (12 in series, W = 1 um), a copy of stack B that makes vrefc, the supply detector's own copy of vref.} 2050 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MDC1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l749 lab=vrefc}
+C {lab_pin.sym} -20 3400 0 0 {name=l750 lab=vrefc}
+C {lab_pin.sym} 20 3430 0 1 {name=l751 lab=dc1}
+C {lab_pin.sym} 20 3400 0 1 {name=l752 lab=vss}
+T {Diode string for vrefc, one string of the vref diode.} 50 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3400 0 0 {name=MDC2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 3370 0 1 {name=l753 lab=dc1}
+C {lab_pin.sym} 380 3400 0 0 {name=l754 lab=vrefc}
+C {lab_pin.sym} 420 3430 0 1 {name=l755 lab=dc2}
+C {lab_pin.sym} 420 3400 0 1 {name=l756 lab=vss}
+T {Diode string for vrefc, one string of the vref diode.} 450 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3400 0 0 {name=MDC3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 3370 0 1 {name=l757 lab=dc2}
+C {lab_pin.sym} 780 3400 0 0 {name=l758 lab=vrefc}
+C {lab_pin.sym} 820 3430 0 1 {name=l759 lab=vss}
+C {lab_pin.sym} 820 3400 0 1 {name=l760 lab=vss}
+T {Diode string for vrefc, one string of the vref diode.} 850 3340 0 0 0.2 0.2 {}
