@@ -31,7 +31,7 @@ Block diagram
             +---------------------------------> 9 x nfet_01v8_lvt diodes ---> vout
                                                                                 |
                                           clamp <-------------------------------+
-                                          reference (vref, ibias, ready) <------+
+                                          reference (vref, ready; biasn in) <------+
                                           pgcomp (divider, comparator) ---------+---> pg
 
 Pins

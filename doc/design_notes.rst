@@ -332,6 +332,75 @@ Charging the pin droops the output below 0.80 V at 150 mV (not fixed)
    and two edges at tt, 6.7 us at fast_hot. The pull-up stays at 0.85 Mohm
    and the row pg_early is listed in signoff/pending.
 
+The speed-up capacitor led the divider after a step
+   The divider (49 res_high_po units of 332 x 0.35 um, 15.9 Mohm) carries
+   about 2.2 pF of its own along the string. As a uniform RC line with its
+   bottom on vss, a ramp at the top leaves the tap at fraction x lagging by
+   RC (1 - x^2) / 6, 5.2 us at tap 16 with RC = 35 us. The 0.45 pF speed-up
+   capacitor to tap 18 was near the ramp-exact value C (1 + x) / 6 = 0.49 pF,
+   but a lumped capacitor acts at once while the line's lag builds up over
+   its slowest mode, RC / pi^2 = 3.6 us, so after a step and at the start of
+   a ramp the tap led. The comparator decided at 0.764 V after the pg
+   bench's step and at 0.732 V on a 0.05 V/us ramp from zero at fs, 70 C
+   (pg bench, ramp = 0 and 0.05, scratch configuration). The capacitor is
+   removed and the units are half as long, which quarters the RC to about
+   9 us. The taps now only lag, by about 1.3 us at tap 19, for about 110 nA
+   at 0.87 V instead of 55 nA.
+
+The thresholds were read through the comparator's delay
+   On 0.01 V/us the rising threshold read 25 to 48 mV above its value on a
+   ramp ten times slower. The pg rows are now read at 0.001 V/us. Halving
+   that rate moved every nominal threshold by 4.1 mV or less at tt, ss, ff,
+   fs and sf (pg bench, rate = 0.001 and 0.0005, with the 32 um2 pair).
+
+vref followed the fs and sf skew
+   The native stacks' zero-VGS current moves about 50 mV-equivalent at fs
+   and sf where an LVT diode moves 32 mV, so vref fell 9.7 % at fs, 70 C and
+   rose 8.3 % at sf, 0 C (DC operating point). The kit scales each corner's
+   threshold shift by the device's own W and L, and LVT fingers of
+   W 0.42 um and L 0.5 um move about 1.9 times the step. Strings of three
+   such fingers, 24 in parallel, on short native stacks hold vref at 356 mV
+   within -1.6 % and +1.5 % at fs, 70 C and sf, 0 C and within 1.7 % at the
+   three locked corners, with 0.52 % sigma over 30 samples at tt (reference
+   alone). nfet_05v0_nvt diodes, a two-transistor cell with a g5v0d10v5
+   diode (about 1 nA, far too slow) and narrow svt fingers (396 mV, too
+   high for the comparator) were tried first and rejected.
+
+The higher vref took the comparator's headroom
+   With vref at 0.356 V and the old W/L = 4 pair, pg rose only where ready
+   let it, at 0.93 V at ss, 0 C and 0.98 V at sf, 0 C. The pair's W/L was
+   raised. Its n-well on the tail gave a rising threshold of 0.64 V at fs,
+   70 C, and L = 0.5 um decided at 0.58 V there on a 0.01 V/us ramp, so the
+   pair is W 16 um, L 1 um with its well on vdd.
+
+vdd coupled into vref through PMOS gates
+   The supply detector's PMOS (gate on vref, source on vdd) lifted vref by
+   16 mV for a 0.6 V step of vdd in 3 us at ss, 0 C (reference alone,
+   transient). Its gate now sits on vrefc, a separate copy of vref, which
+   leaves 2.9 mV. The input pair and its replica add about 10 mV more, so
+   the pair went from 32 to 16 um2 and the replica to 4 um2.
+
+ready waits long for vref at slow_cold (not fixed)
+   At ss, 0 C the reference carries about 9 nA, and the output's fast rise
+   lifts vref by about 6 % through the input pair's well, which decays with
+   about 5 us. ready must wait about 12 us for vref to come within 2 %, and
+   the 6 pF pin then reaches only 0.762 V by 20 us against the 0.9 V of
+   main_pg (startup at slow_cold and 200 mV, scratch run). A shorter delay
+   gave pg 0.80 V with vref 2.05 % off, and a stronger delay current left
+   ready low. Listed in signoff/pending.
+
+The die's current at fast_hot keeps pg low on the weak supply (not fixed)
+   The reference now draws 0.33 to 0.44 uA at ff, 70 C, so behind 200 kohm
+   with 1 uA the pg bench's weak case settles at 0.880 V, under the
+   comparator's DC trip of 0.898 V there (DC sweep), and pg stays low.
+   Listed in signoff/pending.
+
+A schematic edit dropped a tap switch
+   A scripted edit that removed the speed-up capacitor also removed the
+   next device line, the rising tap switch MN1, and the sense node floated
+   to 0.48 V on the pg bench. It was restored and the netlist checked
+   device by device against the intended one.
+
 Measurement
 -----------
 

@@ -271,6 +271,71 @@ One further case was found by the self-resonance sweep made for the datasheet.
        at 100 MHz 0.309 V from 150 mV and 5.44 us to 0.9 V at slow_cold,
        both missed; at 250 MHz 0.605 V and 3.764 us, both met.
 
+The drawn core and the model were reviewed once more (E1 to E7). The
+figures below are from scratch runs of ``signoff sim`` on a copy of the
+configurations with the new reference and pgcomp (schematic), nominal
+unless stated; the CI run of this design had not been made when this was
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - E1
+     - The divider's own capacitance and a lumped speed-up capacitor made
+       the tap lead after a step or a fast ramp.
+     - pg decides under 0.80 V at fs, 70 C
+     - Speed-up capacitor removed, units half as long (RC about 9 us), so
+       the taps only lag (doc/design_notes.rst).
+     - pg bench, rows pg_decide_step and pg_decide_ramp (every corner) and
+       pg_decide_skew (fs, 70 C and sf, 0 C): every decision at 0.867 V or
+       more on the step and on ramps of 0.01, 0.05 and 0.3 V/us.
+   * - E2
+     - Thresholds read on a ramp that was not static.
+     - pg_rise met only through delay
+     - Read at 0.001 V/us. Taps 20 and 24 of 49 put the static rising
+       thresholds at tt, ss, ff, fs and sf between 0.841 and 0.874 V,
+       centred 18 mV low because the 49-unit string has no finer step.
+     - pg bench at 0.001 and 0.0005 V/us: every nominal threshold moved by
+       4.1 mV or less (32 um2 pair). 30 samples a corner at 0.002 V/us with
+       the 32 um2 pair: 0.844 to 0.911 V. The samples of the final 16 um2
+       pair were not run. make record-pg records both rates.
+   * - E4
+     - The reference cell held the comparator's bias string.
+     - the specification's block list
+     - The string, its diode and the bias sink moved into pgcomp, biasn
+       reaches the reference through a port, the ready delay capacitor is
+       a PMOS. The reference's LVS netlist holds no resistor.
+     - make netlist (build/lvs/reference.spice), row ready_headroom at
+       every corner and ready_headroom_fs_hot: ready released 0.002 V or
+       more above the comparator's headroom level in the scratch runs.
+   * - E5
+     - pg_early was out of reach without analysis.
+     - a row standing without its cause
+     - The out_of_reach mark is removed. At 150 mV the 60 us start-up now
+       ends before pg rises, so the row reads 0 us and shows nothing.
+     - Not done: the charge balance and the long start-up at 150 mV with
+       the output capacitance for a clean pg.
+   * - E7
+     - vref moved by the whole window at the skewed corners.
+     - pg_rise outside the window at fs and sf
+     - Short narrow LVT diode strings on short native stacks (vref 0.356
+       V), a wider input pair for the headroom it needs; pg_rise_skew split
+       into pg_rise_fs_hot and pg_rise_sf_cold.
+     - Reference alone (DC): -1.62 % at fs, 70 C and +1.45 % at sf, 0 C.
+       pg bench: rising threshold 0.841 V at fs, 70 C and 0.874 V at sf,
+       0 C.
+   * - E3, E6
+     - Real inductor parts and the stretch rows.
+     - see the findings
+     - Not covered yet.
+     - None yet.
+
 The reviewers also checked and found sound the 5 ohm source drop, the tank
 loss per stage, the antiphase start-up margin at slow_cold and 150 mV, the
 pump output time constant and the ESD diodes on the gate pads. These were

@@ -256,17 +256,17 @@ C {lab_pin.sym} 0 1630 0 1 {name=l146 lab=tap48}
 C {lab_pin.sym} -20 1600 0 0 {name=l147 lab=vss}
 T {Divider unit 49 of 49, about 0.16 Mohm. Identical units set the ratio. The short unit keeps the string's own RC near 9 us, so the taps lag a ramp by about 1.3 us, for about 110 nA at 0.87 V.} 50 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 1600 0 0 {name=MN1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l152 lab=tap19}
+C {lab_pin.sym} 1220 1570 0 1 {name=l152 lab=tap20}
 C {lab_pin.sym} 1180 1600 0 0 {name=l153 lab=pgb}
 C {lab_pin.sym} 1220 1630 0 1 {name=l154 lab=sense}
 C {lab_pin.sym} 1220 1600 0 1 {name=l155 lab=vss}
-T {Selects tap 19 (rising threshold) while pg is low. The tap is centred from the static thresholds at tt, ss, ff, fs and sf. Native device, so the switch stays on with its source near 0.36 V.} 1250 1540 0 0 0.2 0.2 {}
+T {Selects tap 20 (rising threshold) while pg is low. The tap puts the static thresholds at tt, ss, ff, fs and sf between 0.84 and 0.87 V. Native device, so the switch stays on with its source near 0.36 V.} 1250 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1600 1600 0 0 {name=MN2 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 1620 1570 0 1 {name=l156 lab=tap23}
+C {lab_pin.sym} 1620 1570 0 1 {name=l156 lab=tap24}
 C {lab_pin.sym} 1580 1600 0 0 {name=l157 lab=pgi}
 C {lab_pin.sym} 1620 1630 0 1 {name=l158 lab=sense}
 C {lab_pin.sym} 1620 1600 0 1 {name=l159 lab=vss}
-T {Selects tap 23 while pg is high, which lowers the falling threshold by a factor 19/23. The hysteresis exceeds the droop that charging the pg pin causes on a weak supply.} 1650 1540 0 0 0.2 0.2 {}
+T {Selects tap 24 while pg is high, which lowers the falling threshold by a factor 20/24. The hysteresis exceeds the droop that charging the pg pin causes on a weak supply.} 1650 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1600 0 0 {name=MP1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1630 0 1 {name=l160 lab=ibias}
 C {lab_pin.sym} 1980 1600 0 0 {name=l161 lab=ibias}

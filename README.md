@@ -26,7 +26,7 @@ below the thin-oxide limit.
         +---------------------------------------> 9 x nfet_01v8_lvt diodes --> vout --> load
                                                                                 |
                                               clamp <---------------------------+
-                                              reference (vref, ibias, ready) <--+ supply
+                                              reference (vref, ready; biasn in) <--+ supply
                                               pgcomp (divider, comparator) <----+--> pg
 ```
 
@@ -35,8 +35,8 @@ below the thin-oxide limit.
 | esro | xschem/esro.sch | layout/esro.tcl | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | pump | xschem/pump.sch | layout/pump.tcl | vin g1 g2 g3 g4 vout vss |
 | clamp | xschem/clamp.sch | layout/clamp.tcl | vout vss |
-| reference | xschem/reference.sch | | vdd vref ibias ready vss |
-| pgcomp | xschem/pgcomp.sch | | vdd vin_ref ibias ready pg vss |
+| reference | xschem/reference.sch | | vdd vref biasn ready vss |
+| pgcomp | xschem/pgcomp.sch | | vdd vin_ref biasn ready pg vss |
 | core | spice/core.spice | | vin vout d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | copstart (die) | spice/copstart.spice | | vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | tank (off chip) | spice/tank.spice | | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
@@ -52,6 +52,21 @@ the joining routes in spice/core.spice.
 ![clamp](doc/layout_clamp.png)
 
 ## Results
+
+The power-good path was redesigned after the tables below were made: the
+reference is now skew-tolerant (vref 0.356 V), pgcomp holds the bias string
+and a divider without its speed-up capacitor, and the pg rows are read on a
+static ramp of 0.001 V/us. The tables still give the figures of the
+previous release and have not been rerun with the new reference and pgcomp
+in CI. Scratch runs of the new design (signoff sim on a copy of the
+configuration, nominal, schematic reference and pgcomp, extracted core) gave
+static rising thresholds of 0.860 V (tt), 0.866 V (slow_cold), 0.844 V
+(fast_hot), 0.841 V (fs, 70 C) and 0.874 V (sf, 0 C), every comparator
+decision at 0.867 V or more after the pg bench's step and on ramps from zero
+of 0.01 to 0.3 V/us, ready released 2 mV or more above the comparator's
+headroom level, and at slow_cold and 200 mV pg at 0.762 V at the end of the
+start-up (main_pg, unmet). The mismatch spread of this exact design has not
+been run. signoff/pending lists what is still missed.
 
 The figures come from `make test` (`signoff run` on signoff/copstart.toml,
 signoff/core.toml and signoff/crossings.toml). Each is the worst over the
