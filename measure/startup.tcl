@@ -13,6 +13,12 @@ set start [expr {$stop - $window}]
 set pg [wave::logic $pg $vout]
 set pgMargin [wave::difference $pg [wave::half_supply $vout]]
 
+# The pad's first rise through half the output.
+proc pad_rise {} {
+    global time pgMargin
+    wave::first_crossing $time $pgMargin 0 rise
+}
+
 # OUTPUT AND POWER
 report::figure t09_us %.4f {
     expr {([wave::first_crossing $time $vout 0.9 rise] - $stepTime) * 1e6}
@@ -38,7 +44,7 @@ report::figure pg_v %.4f {
     wave::mean $time $pg $start $stop
 }
 report::figure pg_rise_v %.4f {
-    wave::at $time $vout [wave::first_crossing $time $pgMargin 0 rise]
+    wave::at $time $vout [pad_rise]
 }
 report::figure pg_edges %d {
     wave::edges $time $pg $vout
@@ -47,13 +53,12 @@ report::figure pg_under_080_us %.4f {
     expr {[wave::time_high $time $pg $vout 0.80] * 1e6}
 }
 report::figure vout_after_pg_v %.4f {
-    wave::extreme $time $vout [wave::first_crossing $time $pgMargin 0 rise] $stop min
+    wave::extreme $time $vout [pad_rise] $stop min
 }
 
 report::figure vref_err_pct %.3f {
     set final [wave::mean $time $vref $start $stop]
-    set padRise [wave::first_crossing $time $pgMargin 0 rise]
-    set decided [wave::decision $time $pgb $vout $padRise]
+    set decided [wave::decision $time $pgb $vout [pad_rise]]
     if {$final <= 0} {
         error "settled reference $final is not positive"
     }
