@@ -26,8 +26,10 @@ cpg pg 0 6p  $ pad and microcontroller input
 
 * RUN LENGTH
 * At 150 mV the output settles near the power-good threshold, and pg needs
-* about 60 us to show whether it gives one clean edge.
-.param stop = {vdd < 0.175 ? 60u : 20u}
+* about 60 us to show whether it gives one clean edge. run_us sets another
+* length.
+.param run_us = 0
+.param stop = {run_us > 0 ? run_us * 1u : vdd < 0.175 ? 60u : 20u}
 .csparam stop = {stop}
 
 .control
