@@ -76,19 +76,28 @@ proc wave::product {first second} {
 # so ripple on a slow edge is not taken for chatter. The signal is taken as
 # low at the start, so one that tracks its supply from power-up counts.
 proc wave::edges {time values supply {low 0.3} {high 0.7}} {
+    llength [wave::edge_times $time $values $supply $low $high]
+}
+
+# Times of the edges that wave::edges counts, from the sample at or after
+# after. With armed 0 the signal is taken as high there, so it must first
+# fall below low * supply.
+proc wave::edge_times {time values supply {low 0.3} {high 0.7} {after -inf} {armed 1}} {
     wave::check $time $values
     wave::same_length $values $supply
-    set count 0
-    set armed 1
-    foreach value $values level $supply {
+    set found {}
+    foreach t $time value $values level $supply {
+        if {$t < $after} {
+            continue
+        }
         if {$value < $low * $level} {
             set armed 1
         } elseif {$armed && $level > 0 && $value > $high * $level} {
-            incr count
+            lappend found $t
             set armed 0
         }
     }
-    return $count
+    return $found
 }
 
 # A logic output as seen by its receiver: held at 0 while its supply is
@@ -117,6 +126,23 @@ proc wave::time_high {time values supply level} {
     set previous [lindex $time 0]
     foreach t [lrange $time 1 end] value [lrange $values 1 end] supplyValue [lrange $supply 1 end] {
         if {$supplyValue >= $floor && $supplyValue < $level && $value > 0.5 * $supplyValue} {
+            set total [expr {$total + $t - $previous}]
+        }
+        set previous $t
+    }
+    return $total
+}
+
+# Time after a given time during which a signal is above an absolute level
+# while its supply is below supplyLevel (a pin left high on a collapsed
+# rail).
+proc wave::time_high_under {time values level supply supplyLevel {after -inf}} {
+    wave::check $time $values
+    wave::same_length $values $supply
+    set total 0.0
+    set previous [lindex $time 0]
+    foreach t [lrange $time 1 end] value [lrange $values 1 end] supplyValue [lrange $supply 1 end] {
+        if {$previous >= $after && $value > $level && $supplyValue < $supplyLevel} {
             set total [expr {$total + $t - $previous}]
         }
         set previous $t

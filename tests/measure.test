@@ -135,6 +135,68 @@ test pg-4 {pg that drops and rises again gives two edges} -body {
     dict get $figures pg_edges
 } -result 2
 
+test edges-2 {edge times from a given time, with the signal taken as high there} -body {
+    source [file join $root measure wave.tcl]
+    set time {0 1 2 3 4 5 6}
+    set supply {1 1 1 1 1 1 1}
+    set values {0 1 1 0 1 0 1}
+    list [wave::edge_times $time $values $supply] \
+        [wave::edge_times $time $values $supply 0.3 0.7 2 0] \
+        [wave::edge_times $time $values $supply 0.3 0.7 2 1]
+} -result {{1 4 6} {4 6} {2 4 6}}
+
+# SUPPLY
+test supply-1 {mean current of the last 20 us, not 10 or 30, and pg high at the end} -body {
+    lassign [measure supply supply_settled.raw] code figures
+    list $code [near [dict get $figures supply_na] 362.5 0.1] [dict get $figures pg_high]
+} -result {0 1 1}
+
+test supply-2 {pg at a fifth of vout reads low} -body {
+    lassign [measure supply supply_pg_low.raw] code figures
+    list $code [near [dict get $figures supply_na] 362.5 0.1] [dict get $figures pg_high]
+} -result {0 1 0}
+
+test supply-3 {a current fed back into the source reads negative} -body {
+    lassign [measure supply supply_reversed.raw] code figures
+    list $code [near [dict get $figures supply_na] -362.5 0.1]
+} -result {0 1}
+
+# BROWN-OUT
+test brownout-1 {a pin pulled down 0.963 us after vout passes 0.7 V, and a rise after recovery} -body {
+    lassign [measure brownout brownout_good.raw] code figures
+    list $code [dict get $figures pg_before] [near [dict get $figures vout_min_v] 0.02 0.0005] \
+        [near [dict get $figures dead_us] 0.963 0.01] [dict get $figures recovered]
+} -result {0 1 1 1 1}
+
+test brownout-2 {the falling threshold comes from the raw file: 0.8 V gives 1.111 us} -body {
+    lassign [measure brownout brownout_good_080.raw] code figures
+    list $code [near [dict get $figures dead_us] 1.111 0.01]
+} -result {0 1}
+
+test brownout-3 {a pin that decays from 1.4 V with 10 us stays above 0.3 V for 14.367 us of the collapse; the lowest vout late in the hold} -body {
+    lassign [measure brownout brownout_stuck.raw] code figures
+    list $code [near [dict get $figures dead_us] 14.367 0.01] [dict get $figures recovered] \
+        [near [dict get $figures vout_min_v] 0.02 0.0005]
+} -result {0 1 1 1}
+
+test brownout-4 {a rise while vout is still under 0.9 V, or no rise, is no recovery} -body {
+    lassign [measure brownout brownout_early.raw] codeEarly early
+    lassign [measure brownout brownout_none.raw] codeNone none
+    list $codeEarly [dict get $early recovered] [near [dict get $early dead_us] 0.963 0.01] \
+        $codeNone [dict get $none recovered]
+} -result {0 0 1 0 0}
+
+test brownout-5 {pg low before the event reads pg_before 0 and its later rise is a recovery} -body {
+    lassign [measure brownout brownout_unready.raw] code figures
+    list $code [dict get $figures pg_before] [near [dict get $figures dead_us] 0.0 1e-9] \
+        [dict get $figures recovered]
+} -result {0 0 1 1}
+
+test brownout-6 {a run whose event never starts fails with no figure} -body {
+    lassign [measure brownout brownout_no_event.raw] code figures
+    list [expr {$code != 0}] [dict size $figures]
+} -result {1 0}
+
 test edges-1 {a low pg on a supply at or below zero is no edge} -body {
     source [file join $root measure wave.tcl]
     wave::edges {0 1e-6 2e-6 3e-6} {0.0 0.0 1.0 1.0} {-1e-22 0.0 1.0 1.0}
@@ -185,7 +247,7 @@ test clampramp-2 {a clamp that never sinks 1 uA leaves its onset out} -body {
 } -result {0 0 1}
 
 # BROKEN INPUTS
-foreach script {startup pg noload modestart esro pump clamp clampramp} {
+foreach script {startup pg noload modestart esro pump clamp clampramp supply brownout} {
     foreach raw {nothere.raw truncated.raw} {
         test broken-$script-$raw "$script fails on $raw with no figure" -body {
             lassign [measure $script $raw] code figures
@@ -207,6 +269,19 @@ foreach {name raw} {
 } {
     test broken-$name "$raw fails with no figure" -body {
         lassign [measure pg $raw] code figures
+        list [expr {$code != 0}] [dict size $figures]
+    } -result {1 0}
+}
+
+foreach {script raw} {
+    supply supply_missing_current.raw
+    supply pg_ramp.raw
+    brownout brownout_missing_event.raw
+    brownout brownout_missing_threshold.raw
+    brownout supply_settled.raw
+} {
+    test broken-$script-$raw "$script fails on $raw with no figure" -body {
+        lassign [measure $script $raw] code figures
         list [expr {$code != 0}] [dict size $figures]
     } -result {1 0}
 }

@@ -148,6 +148,65 @@ proc edge_case {path chatter} {
     write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} [list $time $vout $pg $vref $vout $pgb $tail]
 }
 
+# SUPPLY: vout to 1.0 V in 10 us; the current is 800 nA to 270 us, falls
+# linearly to 300 nA at 290 us and holds to 300 us, so the last 20 us
+# average 362.5 nA (the last 10 us 300 nA, the last 30 us 466.7 nA); pg
+# follows vout from 30 us, or a fifth of it; sign -1 reverses the current
+proc supply_case {path {pgShare 1.0} {sign 1}} {
+    set time [samples 300e-6 0.1e-6 {set t}]
+    set vout [lmap t $time {expr {min(1.0, $t / 10e-6)}}]
+    set current [lmap t $time {
+        expr {$sign * ($t < 270e-6 ? 800e-9 : $t < 290e-6 ? 800e-9 - 25e-3 * ($t - 270e-6) : 300e-9)}
+    }]
+    set pg [lmap t $time v $vout [list expr "\$t < 30e-6 ? 0.0 : $pgShare * \$v"]]
+    write_raw $path {time v(vout) v(pg) i(vsense)} [list $time $vout $pg $current]
+}
+
+# BROWN-OUT: vout to 1.4 V in 5 us, falls at 0.675 V/us from 25 us to
+# 0.05 V at 27 us (through 0.8 V at 25.889 us, 0.7 V at 26.037 us), holds
+# with a 1 us wide dip to 0.02 V centred at lowTime, and rises at the same
+# rate from 40 us to 1.4 V at 42 us (through 0.7 V at 40.963 us, 0.9 V at
+# 41.259 us). The event marker rises at 25 us; the threshold is vfall.
+# shape: good (pg at 1.4 V from 10 us, 0 from 27 us, vout from 50 us),
+# stuck (pg decays from 1.4 V with 10 us from 25 us, under 0.3 V at
+# 40.404 us, 0 from 42 us, vout from 55 us), early (as good, but vout again
+# from 41 us, when vout is 0.725 V), none (as good, never again), unready
+# (0 until 50 us, vout after), noevent (good, with the marker held at 0)
+proc brownout_vout {t lowTime} {
+    if {$t < 5e-6} {return [expr {1.4 * $t / 5e-6}]}
+    if {$t < 25e-6} {return 1.4}
+    if {$t < 27e-6} {return [expr {1.4 - 0.675e6 * ($t - 25e-6)}]}
+    if {$t < 40e-6} {return [expr {min(0.05, 0.02 + 0.06e6 * abs($t - $lowTime))}]}
+    if {$t < 42e-6} {return [expr {0.05 + 0.675e6 * ($t - 40e-6)}]}
+    return 1.4
+}
+
+proc brownout_case {path shape {vfall 0.7} {lowTime 30e-6}} {
+    set stop 65e-6
+    set step 5e-9
+    set time [samples $stop $step {set t}]
+    set vout [lmap t $time {brownout_vout $t $lowTime}]
+    set pg {}
+    foreach t $time v $vout {
+        switch $shape {
+            good - noevent {set value [expr {$t < 10e-6 ? 0.0 : $t < 27e-6 ? 1.4 : $t < 50e-6 ? 0.0 : $v}]}
+            stuck {
+                set value [expr {$t < 10e-6 ? 0.0 : $t < 25e-6 ? 1.4
+                    : $t < 42e-6 ? 1.4 * exp(-($t - 25e-6) / 10e-6) : $t < 55e-6 ? 0.0 : $v}]
+            }
+            early {set value [expr {$t < 10e-6 ? 0.0 : $t < 27e-6 ? 1.4 : $t < 41e-6 ? 0.0 : $v}]}
+            none {set value [expr {$t < 10e-6 ? 0.0 : $t < 27e-6 ? 1.4 : 0.0}]}
+            unready {set value [expr {$t < 50e-6 ? 0.0 : $v}]}
+        }
+        lappend pg $value
+    }
+    set rise [expr {$shape eq "noevent" ? 1.0 : 25e-6}]
+    set event [lmap t $time {expr {$t < $rise ? 0.0 : min(1.0, ($t - $rise) / 10e-9)}}]
+    set threshold [lmap t $time {set vfall}]
+    write_raw $path {time v(vout) v(vin) v(pg) v(event) v(threshold)} \
+        [list $time $vout [lmap t $time {expr {0.2}}] $pg $event $threshold]
+}
+
 # NO LOAD: overshoot to a peak then settle, with the peak early or late
 proc noload_case {path peakTime} {
     set stop 20e-6
@@ -242,6 +301,16 @@ pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
 pg_case [file join $folder pg_late_decision.raw] 0.86 0.76 binary 60e-6 87e-6
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
+supply_case [file join $folder supply_settled.raw]
+supply_case [file join $folder supply_pg_low.raw] 0.2
+supply_case [file join $folder supply_reversed.raw] 1.0 -1
+brownout_case [file join $folder brownout_good.raw] good
+brownout_case [file join $folder brownout_good_080.raw] good 0.8
+brownout_case [file join $folder brownout_stuck.raw] stuck 0.7 38e-6
+brownout_case [file join $folder brownout_early.raw] early
+brownout_case [file join $folder brownout_none.raw] none
+brownout_case [file join $folder brownout_unready.raw] unready
+brownout_case [file join $folder brownout_no_event.raw] noevent
 noload_case [file join $folder noload_early.raw] 4e-6
 noload_case [file join $folder noload_late.raw] 16e-6
 
@@ -270,12 +339,16 @@ puts -nonewline $handle [string map {v(pg) v(xx)} $text]
 close $handle
 
 # MISSING NEW SIGNALS: the pg ramp without v(ready), v(pgb) or v(tail), the
-# start-up without v(pgb)
+# start-up without v(pgb), the supply without its current, the brown-out
+# without its event marker or threshold
 foreach {source target from} {
     pg_ramp.raw pg_missing_ready.raw v(ready)
     pg_ramp.raw pg_missing_pgb.raw v(pgb)
     pg_ramp.raw pg_missing_tail.raw v(tail)
     startup_antiphase.raw startup_missing_pgb.raw v(pgb)
+    supply_settled.raw supply_missing_current.raw i(vsense)
+    brownout_good.raw brownout_missing_event.raw v(event)
+    brownout_good.raw brownout_missing_threshold.raw v(threshold)
 } {
     set handle [open [file join $folder $source] rb]
     set text [read $handle]
