@@ -68,6 +68,25 @@ report::figure decide_v %.4f {
     wave::at $time $vout [wave::decision $time $pgb $vout [rise_time]]
 }
 
+# DIP
+# The lowest pg in volts once it has fully risen (0.9 of vout), over the
+# samples where vout is at or above 0.8 V, the bottom of the rising
+# threshold's window. On the dip case this is the pin through the dip; on
+# the ramps it is pg just before the falling ramp passes 0.8 V.
+report::figure dip_low_v %.4f {
+    set risen [wave::first_crossing $time [wave::difference $pg [wave::scaled $vout 0.9]] 0 rise]
+    set lowest {}
+    foreach t $time level $vout value $pg {
+        if {$t >= $risen && $level >= 0.8 && ($lowest eq "" || $value < $lowest)} {
+            set lowest $value
+        }
+    }
+    if {$lowest eq ""} {
+        wave::absent "vout is under 0.8 V once pg has risen"
+    }
+    set lowest
+}
+
 # READY
 # The settled reference is its mean over the samples where vout is within
 # 2 % of its highest value (the hold of the ramp, or the settled weak supply).

@@ -135,6 +135,44 @@ test pg-4 {pg that drops and rises again gives two edges} -body {
     dict get $figures pg_edges
 } -result 2
 
+test pg-10 {the ramp reads the pin at 0.8 V on its way down as the lowest after the rise} -body {
+    lassign [measure pg pg_ramp.raw] code figures
+    list $code [near [dict get $figures dip_low_v] 0.80 0.001]
+} -result {0 1}
+
+test pg-11 {the static window: a hold at 0.7 V, then thresholds, decision and ready as on the full ramp} -body {
+    lassign [measure pg pg_window.raw] code figures
+    list $code \
+        [near [dict get $figures rise_v] 0.86 0.001] \
+        [near [dict get $figures fall_v] 0.74 0.001] \
+        [near [dict get $figures hyst_v] 0.12 0.002] \
+        [dict get $figures pg_edges] \
+        [near [dict get $figures decide_v] 0.85 0.001] \
+        [near [dict get $figures ready_v] 0.70 0.001] \
+        [near [dict get $figures ready_margin_v] 0.05 0.001]
+} -result {0 1 1 1 1 1 1 1}
+
+# DIP
+test dip-1 {pg that holds through the dip: one edge, no fall, lowest pg at the dip's 0.85 V} -body {
+    lassign [measure pg pg_dip_hold.raw] code figures
+    list $code [dict get $figures pg_edges] [near [dict get $figures dip_low_v] 0.85 0.001] \
+        [dict exists $figures fall_v] [dict exists $figures hyst_v] \
+        [near [dict get $figures rise_v] 1.4 0.001] [near [dict get $figures decide_v] 1.4 0.001]
+} -result {0 1 1 0 0 1 1}
+
+test dip-2 {the lowest pg is found in the dip or after it} -body {
+    lassign [measure pg pg_dip_sag.raw] codeEarly early
+    lassign [measure pg pg_dip_droop.raw] codeLate late
+    list $codeEarly [near [dict get $early dip_low_v] 0.80 0.001] \
+        $codeLate [near [dict get $late dip_low_v] 0.75 0.001]
+} -result {0 1 0 1}
+
+test dip-3 {pg that falls in the dip and rises again gives two edges and a lowest pg of 0} -body {
+    lassign [measure pg pg_dip_chatter.raw] code figures
+    list $code [dict get $figures pg_edges] [near [dict get $figures dip_low_v] 0.0 1e-9] \
+        [near [dict get $figures fall_v] 0.85 0.001]
+} -result {0 2 1 1}
+
 test edges-2 {edge times from a given time, with the signal taken as high there} -body {
     source [file join $root measure wave.tcl]
     set time {0 1 2 3 4 5 6}

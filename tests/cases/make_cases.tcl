@@ -148,6 +148,95 @@ proc edge_case {path chatter} {
     write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} [list $time $vout $pg $vref $vout $pgb $tail]
 }
 
+# PG DIP: vout rises to 1.4 V in 2 us and dips at 1 V/us to 0.85 V from 40
+# to 43.1 us; pg follows vout with a 2 us rise from 10 us, so it is fully
+# up (0.9 of vout) at 14.605 us. shape is hold (pg follows vout through the
+# dip), sag (pg 50 mV under vout in the dip's hold), droop (pg follows the
+# dip and sags to 0.75 V at 55 us) or chatter (pg at 0 from 41 to 42 us)
+proc dip_case {path shape} {
+    set stop 68e-6
+    set step 10e-9
+    set time [samples $stop $step {set t}]
+    set vout [lmap t $time {
+        expr {$t < 2e-6 ? 0.7e6 * $t
+            : $t < 40e-6 ? 1.4
+            : $t < 40.55e-6 ? 1.4 - 1e6 * ($t - 40e-6)
+            : $t < 42.55e-6 ? 0.85
+            : $t < 43.1e-6 ? 0.85 + 1e6 * ($t - 42.55e-6)
+            : 1.4}
+    }]
+    set pg {}
+    foreach t $time v $vout {
+        set value [expr {$t < 10e-6 ? 0.0 : $v * (1 - exp(-($t - 10e-6) / 2e-6))}]
+        switch $shape {
+            sag {
+                if {$t >= 40.55e-6 && $t < 42.55e-6} {
+                    set value [expr {$value - 0.05}]
+                }
+            }
+            droop {
+                set value [expr {min($value, 0.75 + 0.65e6 * abs($t - 55e-6))}]
+            }
+            chatter {
+                if {$t >= 41e-6 && $t < 42e-6} {
+                    set value 0.0
+                }
+            }
+        }
+        lappend pg $value
+    }
+    set vref [lmap t $time {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
+    set ready [lmap t $time v $vout {expr {$t >= 8e-6 ? $v : 0.0}}]
+    set pgb [lmap t $time v $vout {expr {$t >= 9e-6 ? 0.0 : $v}}]
+    set tail [lmap v $vout {expr {min($v, 0.6)}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
+        [list $time $vout $pg $vref $ready $pgb $tail]
+}
+
+# PG WINDOW: the static mode's shape at 0.01 V/us: vout to 0.7 V in
+# 0.3 us, held to 30 us, up to 1.0 V, held 5 us, down to 0.6 V; pg follows
+# vout above 0.86 V rising and drops below 0.74 V falling; ready at 10 us;
+# pgb falls at 0.85 V and rises with the fall of pg; the tail at
+# min(vout, 0.6 V)
+proc window_case {path} {
+    set stop 106e-6
+    set step 20e-9
+    set time {}
+    set vout {}
+    set pg {}
+    set pgb {}
+    set high 0
+    set decided 0
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        set v [expr {$t < 0.3e-6 ? 0.7 * $t / 0.3e-6
+            : $t < 30e-6 ? 0.7
+            : $t < 60e-6 ? 0.7 + 1e4 * ($t - 30e-6)
+            : $t < 65e-6 ? 1.0
+            : 1.0 - 1e4 * ($t - 65e-6)}]
+        if {$t < 65e-6} {
+            if {$v >= 0.85 && $t >= 30e-6} {
+                set decided 1
+            }
+            if {$v >= 0.86 && $t >= 30e-6} {
+                set high 1
+            }
+        } elseif {$v <= 0.74} {
+            set high 0
+            set decided 0
+        }
+        lappend time $t
+        lappend vout $v
+        lappend pg [expr {$high ? $v : 0.0}]
+        lappend pgb [expr {$decided ? 0.0 : $v}]
+    }
+    set vref [lmap t $time {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
+    set ready [lmap t $time v $vout {expr {$t >= 10e-6 ? $v : 0.0}}]
+    set tail [lmap v $vout {expr {min($v, 0.6)}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
+        [list $time $vout $pg $vref $ready $pgb $tail]
+}
+
 # SUPPLY: vout to 1.0 V in 10 us; the current is 800 nA to 270 us, falls
 # linearly to 300 nA at 290 us and holds to 300 us, so the last 20 us
 # average 362.5 nA (the last 10 us 300 nA, the last 30 us 466.7 nA); pg
@@ -301,6 +390,11 @@ pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
 pg_case [file join $folder pg_late_decision.raw] 0.86 0.76 binary 60e-6 87e-6
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
+dip_case [file join $folder pg_dip_hold.raw] hold
+dip_case [file join $folder pg_dip_sag.raw] sag
+dip_case [file join $folder pg_dip_droop.raw] droop
+dip_case [file join $folder pg_dip_chatter.raw] chatter
+window_case [file join $folder pg_window.raw]
 supply_case [file join $folder supply_settled.raw]
 supply_case [file join $folder supply_pg_low.raw] 0.2
 supply_case [file join $folder supply_reversed.raw] 1.0 -1
