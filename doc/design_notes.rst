@@ -590,3 +590,129 @@ The ring frequency of equation 2.18 is 14 to 18 % high
    while the running gates swing into strong inversion. Not changed: the
    pump takes the model's own frequency, which lowers its charge loss by
    about 15 % and raises the model's output by about 1 %.
+
+Supervisor within budget, off vref, valid down to a dead rail
+-------------------------------------------------------------
+
+Figures here are from scratch decks of pgcomp (with the committed reference
+where named) run through ``signoff sim`` on a scratch configuration, and from
+the pg and startup benches where named.
+
+pgcomp drew three to five times its share
+   The divider (49 res_high_po units, 128 nA) and the bias string (about
+   100 nA, copied 1:1 into four branches) gave 318 to 472 nA at 1.0 V. On
+   res_high_po a 30 nA divider would lag about 22 us, because the RC grows
+   as the square of the resistance. The divider is now 49 res_xhigh_po units
+   of 83 um (30 Mohm, 33 nA at 1.0 V at tt). Its sheet of 2 kohm per square
+   gives six times less capacitance for the same resistance, so the string's
+   RC is about 16 us and the rising tap lags a ramp by about 2.3 us. The bias
+   string is nine res_xhigh_po units of 400 um (26.5 Mohm) into a diode of
+   five W 1 L 2 units, so each copy sinks 5.2 nA (slow_cold) to 8.1 nA
+   (fast_hot) at 1.0 V, and the string settles within a few us. res_xhigh_po
+   only sets ratios and a bias current here, so its missing temperature
+   coefficient in ngspice does not move a threshold. One scratch transient
+   at slow_cold started from a false operating point (vout at -1.1 V) and
+   was rerun with uic. A subthreshold beta multiplier was tried for the bias
+   first and did not start at ss, 0 C: the native start-up device of
+   W 0.42 um passed 15 pA there.
+
+   The current at vout = 1.0 V (transient, mean of the last 20 us, vin_ref
+   through 5 Mohm, pg high with vref 0.356 V and pg low with 0.5 V):
+
+   ========= ======= ====== ======== ======= ======
+   corner    pg high pg low one copy divider string
+   ========= ======= ====== ======== ======= ======
+   tt        82 nA   76 nA  6.4 nA   33 nA   32 nA
+   slow_cold 68 nA   63 nA  5.2 nA   29 nA   26 nA
+   fast_hot  107 nA  96 nA  8.1 nA   39 nA   40 nA
+   fs, 70 C  99 nA   82 nA  6.3 nA   33 nA   32 nA
+   sf, 0 C   83 nA   77 nA  6.5 nA   33 nA   33 nA
+   ========= ======= ====== ======== ======= ======
+
+   The divider column is 1.0 V over the divider's resistance at the
+   corner's poly, and the string column five times the measured copy. The
+   rest goes to the copies (two tail units, one second-stage unit, one
+   replica unit and half a unit for room) and, at fast_hot and fs, 70 C, to
+   PMOS leakage.
+
+The PMOS pair coupled the output's slope into vref
+   The pair's gate-to-well capacitance to vdd moved vref by about 0.07 V per
+   V/us. Moving the PMOS pair's well onto the tail was tried before and gave
+   a 0.64 V rising threshold at fs, 70 C, so the pair is now LVT NMOS
+   (W 4 L 1) with its body on the substrate and a tail sink to vss. The vref
+   device sits on the mirror's diode side. On the output side it went into
+   triode below the threshold, its source followed the rising tap, and its
+   whole gate capacitance moved vref by 7.9 % on a 0.3 V/us ramp (scratch
+   deck, tt). On the diode side it stays in saturation and its source
+   follows vref. A 16 um wide pair moved vref by 1.8 %, a 4 um wide one by
+   0.9 % (W 8 and W 4, tt). With the final netlist vref moves by -1.2 to
+   -1.8 % and +0.6 to +1.2 % over tt, slow_cold, fast_hot, fs, 70 C and sf,
+   0 C once vdd is above 0.8 V (vin_ref through 5 Mohm with 40 fF, 0 to 1.4 V
+   at 0.3 V/us), against the 0.5 % aimed for. The residue comes from the tail
+   moving while the bias follows the ramp and from the pair changing over at
+   the decision (not fixed).
+
+The second stage and room leaked at fs, 70 C
+   At fs, 70 C an LVT PMOS of W 1 L 4 carries 2.5 nA at a VSG of only
+   0.08 V. With vout at 0.5 V a second-stage PMOS of W 0.42 L 1 held above
+   high against its one-unit sink, and the comparator reported the output
+   good at 0.5 V. The second stage is now W 0.42 L 4, and the logic PMOS
+   devices are L 1.
+
+Headroom
+   The tail no longer follows vout, so vout minus tail is no longer the
+   headroom measure. A replica of the diode side (PMOS diode, input device
+   on the sense node, one tail unit) drives room, which is high while the
+   replica carries more than about half of its unit. Headroom is room above
+   vout/2. On a stiff ramp room falls at 0.69 V (tt), 0.78 V (slow_cold),
+   0.70 V (fast_hot) and 0.73 V (sf, 0 C). The tail node still exists and
+   sits at vref minus one VGS while the comparator has headroom.
+
+Thresholds
+   The rising tap is 20 of 49 and the falling tap 24 of 49. On a stiff
+   ramp of 0.001 V/us with the committed reference (vref 0.360 to 0.370 V)
+   pg rises at 0.906 V (tt), 0.911 V (slow_cold), 0.894 V (fast_hot) and
+   0.916 V (sf, 0 C); with vref at 0.356 V the same taps give about 0.88 V.
+   The pg bench (nominal) gives 0.861 V rising, 0.739 V falling and 122 mV
+   of hysteresis at tt, and gave 0.878 V, 0.742 V and 136 mV at slow_cold
+   with the 1.0 Mohm pull-up that preceded the final 0.85 Mohm.
+
+Which circuit sets the falling threshold
+   On the static ramp the comparator sets it at tt, slow_cold, fast_hot and
+   fs, 70 C, where room falls below it. At sf, 0 C room falls at 0.73 V,
+   within a few mV of the comparator's 0.727 V at vref 0.356 V, so there
+   either may end pg. In a fall faster than about 0.1 V/us the divider's lag
+   delays the comparator, and the brown-out path below ends pg.
+
+pg stayed high on a collapsed rail
+   With the rail collapsing, pgb followed vout down while low, the regular
+   nfet pull-down had no gate drive, and the pull-up conducted backwards.
+   The brown-out path is powered from the pin's charge but fired by vout:
+   MPK (in its own n-well on pg, gate on vout) charges kill through the
+   diode MKD once the pin is a threshold above vout, MNS (regular Vt, gate
+   on vout) holds kill low while vout is above about one threshold, and MNK
+   (LVT, W 4 L 0.5) pulls the pin down. MKD keeps kill's charge, so MNK
+   stays on after the pin falls below a threshold above the rail, and the
+   pin goes to 0 V. kill also clears the hold, so pg waits for ready again.
+   The pad pull-down MN11 is now LVT (W 4 L 0.5), so it still acts with pgb
+   at 0.5 V. On a source of 1.6 V behind 200 kohm with 5 pF, 1 uA and the
+   committed reference, the pin stays above 0.3 V with vout under 0.76 V for
+   2.5 us (tt), 2.9 us (slow_cold), 1.8 us (fast_hot), 2.7 us (fs, 70 C) and
+   1.5 us (sf, 0 C) after a load step to 10 uA that takes vout to 0 V. With
+   the source dropped to 0.7 V (vout settling near 0.47 V) the times are
+   3.6, 9.1, 3.0, 5.0 and 4.3 us: slow_cold and fs, 70 C miss the 5 us (not
+   fixed). A 10 uA pulse of 0.3 us from 1.36 V leaves pg high at every
+   corner; on this source the pin's charge, flowing back through the pull-up,
+   holds vout at 0.83 V or more.
+
+Pull-up from the charge balance
+   The pin (6 pF) is larger than vout (5 pF). From 1.39 V, a 0.85 Mohm
+   pull-up (RC 5.1 us) takes the pin past 70 % of vout in about 6 us and
+   draws at most 1.6 uA, within the pump's spare current of 1 to 3 uA at
+   200 mV, so vout stays far above the falling threshold. At 150 mV the
+   spare current is well under 1 uA, so vout sags while the pin charges, and
+   the 140 mV of hysteresis must cover the sag. In the start-up at slow_cold
+   and 200 mV (startup bench) pg reads 1.020 V at 20 us with one edge, rises
+   at vout 1.377 V, vout after the rise is 1.371 V and ref_start reads
+   0.525 %. With 1.0 Mohm pg read 0.944 V and crossed 70 % of vout too late
+   for an edge.
