@@ -590,3 +590,81 @@ The ring frequency of equation 2.18 is 14 to 18 % high
    while the running gates swing into strong inversion. Not changed: the
    pump takes the model's own frequency, which lowers its charge loss by
    about 15 % and raises the model's output by about 1 %.
+
+Reference within its budget
+---------------------------
+
+Figures here come from scratch decks run through ``signoff sim`` on a
+scratch configuration with the reference alone, 40 fF on vref for the
+comparator's gate, and biasn from the W 1 L 2 diode fed with about 5 nA at
+1.0 V. Currents are the mean of the last 20 us of 300 us at vdd = 1.0 V.
+
+The reference followed the native current
+   Stack A (three natives, W = 4 um) drew 74 nA at tt and 418 nA at ff,
+   70 C, and stacks B and C and their copies added about a sixth again. Stack A
+   is now twelve natives in series, which cuts the current by five at the
+   same width and so keeps the corner shift that the diode fingers cancel.
+   The diodes are 13 strings of six fingers, the current density of the
+   earlier 24 strings of three. Stack C and vrefc are gone, and the copy of
+   stack B into the settle detector is switched off by ready.
+
+   vref at vdd = 1.0 V is 0.3598 V (tt), 0.3609 V (slow_cold, +0.3 %),
+   0.3552 V (fast_hot, -1.3 %), 0.3540 V (fs, 70 C, -1.6 %) and 0.3656 V
+   (sf, 0 C, +1.6 %). Over 30 samples at tt it spreads with 1.38 mV
+   (0.38 %) sigma, from 0.3567 to 0.3638 V. Held at 1.4 V instead of 1.0 V,
+   vref is 0.1 % higher at tt.
+
+   ===========  =====  =======  =======  ===============  ==================
+   corner       total  stack A  stack B  supply detector  timer (biasn copy)
+   ===========  =====  =======  =======  ===============  ==================
+   tt           24.1   15.3     1.8      1.4              5.7
+   slow_cold    8.1    2.4      0.2      0.2              5.3
+   fast_hot     113.9  88.1     11.8     7.9              6.1
+   fs, 70 C     18.8   10.9     0.9      0.9              6.1
+   sf, 0 C      49.6   35.6     5.4      3.3              5.3
+   ===========  =====  =======  =======  ===============  ==================
+
+   Currents in nA at vdd = 1.0 V. Stack B's current flows into vref with
+   stack A's, and the settle detector's copy carries no current once ready
+   is high.
+
+ready saw vref from one side only
+   The settle detector tripped about 20 mV below the final vref and could
+   not see vref above it, and the delay current ran through stack B. ready
+   now waits for three conditions and then a timer. The settle detector
+   (MN2 against two stack B currents) holds it while vref is more than about
+   10 % low. A slope detector (50 fF from vdd into a diode, mirrored onto
+   the timer) holds it while vdd rises faster than about 0.1 V/us, which is
+   when the rail couples vref upward. The supply detector holds it while vdd
+   is below vref plus one PMOS VSG. The timer is charged by the one biasn
+   copy of the reference, so the release delay follows biasn, not the
+   native current. Where ready rises cleanly (ramps from zero of 0.2, 0.3 and
+   2 V/us at every corner, 0.01 V/us at tt, slow_cold, fast_hot and sf,
+   0 C, and the step to 0.7 V with 0.001 V/us), vref is within 0.7 % of its
+   settled value at the release, except -1.65 % at fast_hot on 0.01 V/us
+   and -1.34 % at slow_cold after the step.
+
+ready releases below 0.70 V at the fast corners (not fixed)
+   The supply detector's level is vref plus the VSG of MP3 at one string's
+   current. On the 0.01 V/us ramp ready rises at 0.636 V (tt), 0.765 V
+   (slow_cold), 0.50 V (fast_hot) and 0.893 V (sf, 0 C), and at fs, 70 C it
+   follows vdd from about 0.3 V, because vref and the settle detector are
+   already valid there and the LVT PMOS at 70 C conducts at 0.15 V of VSG.
+   A biasn copy as the detector's load gave 0.661 V (tt) and 0.855 V
+   (slow_cold) and the same fault at the fast corners. A level of this kind
+   moves about 0.4 V over the corners, while the window between 0.70 V and
+   the comparator's rising threshold is about 0.15 V wide, so the detector
+   needs a level tied to vref, such as twice vref from a matched divider.
+   Below about 0.6 V the regular-Vt output inverters also lose their drive
+   and ready follows vdd. At slow_cold on 0.05 V/us this lets ready up at
+   about 0.75 V with vref 2.7 % low, because the slope detector does not
+   act at that rate and the settle detector's window is 10 % wide.
+
+ready is late at slow_cold (not fixed)
+   At ss, 0 C the reference carries 2.6 nA into the gate area and the 40 fF
+   on vref, so
+   vref is 27 % low when a 0.3 V/us ramp reaches 1.4 V, 4.3 % low at 10 us
+   and within 0.2 % only at 20 us. On the 0.2 V/us ramp ready rises at
+   17.4 us, 12.4 us after vdd crosses 1.0 V, against the 8 us that the
+   start-up needs. A faster reference at ss, 0 C costs current at ff, 70 C
+   by the native's 38 times spread, or mismatch by less gate area.
