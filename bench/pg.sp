@@ -4,11 +4,11 @@ pg bench: reference and pgcomp on a slow vout ramp
 * ramp = 0, weak = 0: vout rises to 0.7 V in 0.3 us through 100 kohm,
 * ramps up to 1.05 V at rate (V/us), holds, and ramps down to 0.5 V. The
 * default rate is slow enough that the thresholds are static.
-* static = 1: as ramp = 0, but vout holds 0.7 V for settle so that the
-* reference settles, then crosses the threshold window only, up to 1.0 V
-* and down to 0.6 V at rate, with time steps of up to 100 ns. It gives the
-* thresholds of the full ramp within 1.5 mV at tt, slow_cold and fast_hot
-* in half the run time. A DC sweep each way gives none, because its points
+* static = 1 (the default): as ramp = 0, but vout holds 0.7 V for settle so
+* that the reference settles, then crosses the threshold window only, up to
+* 1.0 V and down to 0.6 V at rate, with time steps of up to 100 ns. It gave
+* the thresholds of the full ramp (static = 0) within 1.5 mV at tt,
+* slow_cold and fast_hot in half the run time. A DC sweep each way gives none, because its points
 * in the window jump between the two branches.
 * ramp > 0: vout ramps from zero at ramp (V/us) to 1.05 V and holds, as in
 * a start-up.
@@ -20,7 +20,7 @@ pg bench: reference and pgcomp on a slow vout ramp
 .param weak = 0
 .param ramp = 0
 .param dip = 0
-.param static = 0
+.param static = 1
 .param rate = 0.001
 .param slope = {rate * 1e6}
 .param tup = {0.3u + 0.35 / slope}
@@ -58,12 +58,11 @@ creceiver pg 0 5p
 
 .control
 set num_threads=1
-save vout pg vref ready xpgcomp.pgb xpgcomp.above xpgcomp.room xpgcomp.tail
+save vout pg vref ready xpgcomp.pgb xpgcomp.above xpgcomp.room
 tran 10n $&stop 0 $&maxstep
 let pgb = v(xpgcomp.pgb)
 let above = v(xpgcomp.above)
 let room = v(xpgcomp.room)
-let tail = v(xpgcomp.tail)
-write pg.raw v(vout) v(pg) v(vref) v(ready) pgb above room tail
+write pg.raw v(vout) v(pg) v(vref) v(ready) pgb above room
 .endc
 .end

@@ -2,8 +2,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set wave [report::load [report::raw_path pg.raw]]
-lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)}] \
-    time vout pg vref ready pgb tail
+lassign [report::signals $wave {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)}] \
+    time vout pg vref ready pgb room
 set pg [wave::logic $pg $vout]
 set margin [wave::difference $pg [wave::half_supply $vout]]
 set high [wave::difference $pg [wave::scaled $vout 0.7]]
@@ -32,18 +32,18 @@ proc ready_time {} {
     wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered
 }
 
-# The comparator's output is valid while its tail source has 0.05 V (about
-# 2 kT/q, where it carries about 85 % of its current) between vout and the
-# tail node. Its headroom level is the vout from which that holds up to the
+# The comparator's output is valid while its replica branch (room) carries
+# more than half of its unit current, which it shows by room above half of
+# vout. Its headroom level is the vout from which that holds up to the
 # decision.
 proc headroom_time {} {
-    global time vout pgb tail
+    global time vout pgb room
     set decided [wave::decision $time $pgb $vout [rise_time]]
-    set room [wave::difference $vout $tail]
-    if {[wave::at $time $room $decided] < 0.05} {
+    set margin [wave::difference $room [wave::half_supply $vout]]
+    if {[wave::at $time $margin $decided] <= 0} {
         wave::fail "the comparator has no headroom at its decision"
     }
-    set rises [wave::crossings $time $room 0.05 rise]
+    set rises [wave::crossings $time $margin 0 rise]
     set rises [lmap edge $rises {if {$edge > $decided} continue; set edge}]
     if {[llength $rises] == 0} {
         return [lindex $time 0]

@@ -303,7 +303,7 @@ foreach {name raw} {
     missing-signal pg_missing_signal.raw
     missing-ready pg_missing_ready.raw
     missing-pgb pg_missing_pgb.raw
-    missing-tail pg_missing_tail.raw
+    missing-room pg_missing_room.raw
 } {
     test broken-$name "$raw fails with no figure" -body {
         lassign [measure pg $raw] code figures

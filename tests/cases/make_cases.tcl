@@ -85,8 +85,8 @@ proc dead_case {path} {
 # above 0.86 V rising and drops below 0.76 V falling; vref 0.3 V
 # (1 - exp(-t/20us)) and ready rising to vout at readyTime; the driver input
 # pgb falls at decideTime until pg falls, with a power-up dip from 20 to
-# 20.5 us; the tail sits at min(vout, 0.6 V), so the tail has 0.05 V from
-# vout = 0.65 V on
+# 20.5 us; the replica (room) passes half of vout at vout = 0.65 V, as a
+# straight line so that the crossing interpolates exactly
 proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6}} {
     set step 10e-9
     set time {}
@@ -95,7 +95,7 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6
     set vref {}
     set ready {}
     set pgb {}
-    set tail {}
+    set room {}
     set high 0
     for {set index 0} {$index * $step <= 140e-6} {incr index} {
         set t [expr {$index * $step}]
@@ -122,10 +122,10 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6
             set decided [expr {$t >= 20e-6 && $t < 20.5e-6}]
         }
         lappend pgb [expr {$decided ? 0.0 : $v}]
-        lappend tail [expr {min($v, 0.6)}]
+        lappend room [expr {0.5 * $v + ($v - 0.65)}]
     }
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
-        [list $time $vout $pg $vref $ready $pgb $tail] $format
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)} \
+        [list $time $vout $pg $vref $ready $pgb $room] $format
 }
 
 # PG EDGES: a slow pg edge with 20 mV of supply ripple, and pg that drops
@@ -144,8 +144,8 @@ proc edge_case {path chatter} {
     set pg [samples $stop $step $body]
     set vref [samples $stop $step {expr {0.3}}]
     set pgb [samples $stop $step {expr {$t < 3e-6 ? 1.2 : 0.0}}]
-    set tail [samples $stop $step {expr {0.9}}]
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} [list $time $vout $pg $vref $vout $pgb $tail]
+    set room $vout
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)} [list $time $vout $pg $vref $vout $pgb $room]
 }
 
 # PG DIP: vout rises to 1.4 V in 2 us and dips at 1 V/us to 0.85 V from 40
@@ -188,16 +188,16 @@ proc dip_case {path shape} {
     set vref [lmap t $time {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
     set ready [lmap t $time v $vout {expr {$t >= 8e-6 ? $v : 0.0}}]
     set pgb [lmap t $time v $vout {expr {$t >= 9e-6 ? 0.0 : $v}}]
-    set tail [lmap v $vout {expr {min($v, 0.6)}}]
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
-        [list $time $vout $pg $vref $ready $pgb $tail]
+    set room [lmap v $vout {expr {0.5 * $v + ($v - 0.65)}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)} \
+        [list $time $vout $pg $vref $ready $pgb $room]
 }
 
 # PG WINDOW: the static mode's shape at 0.01 V/us: vout to 0.7 V in
 # 0.3 us, held to 30 us, up to 1.0 V, held 5 us, down to 0.6 V; pg follows
 # vout above 0.86 V rising and drops below 0.74 V falling; ready at 10 us;
-# pgb falls at 0.85 V and rises with the fall of pg; the tail at
-# min(vout, 0.6 V)
+# pgb falls at 0.85 V and rises with the fall of pg; room passes
+# half of vout at vout = 0.65 V
 proc window_case {path} {
     set stop 106e-6
     set step 20e-9
@@ -232,9 +232,9 @@ proc window_case {path} {
     }
     set vref [lmap t $time {expr {0.3 * (1 - exp(-$t / 2e-6))}}]
     set ready [lmap t $time v $vout {expr {$t >= 10e-6 ? $v : 0.0}}]
-    set tail [lmap v $vout {expr {min($v, 0.6)}}]
-    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(tail)} \
-        [list $time $vout $pg $vref $ready $pgb $tail]
+    set room [lmap v $vout {expr {0.5 * $v + ($v - 0.65)}}]
+    write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)} \
+        [list $time $vout $pg $vref $ready $pgb $room]
 }
 
 # SUPPLY: vout to 1.0 V in 10 us; the current is 800 nA to 270 us, falls
@@ -432,13 +432,13 @@ set handle [open [file join $folder pg_missing_signal.raw] wb]
 puts -nonewline $handle [string map {v(pg) v(xx)} $text]
 close $handle
 
-# MISSING NEW SIGNALS: the pg ramp without v(ready), v(pgb) or v(tail), the
+# MISSING NEW SIGNALS: the pg ramp without v(ready), v(pgb) or v(room), the
 # start-up without v(pgb), the supply without its current, the brown-out
 # without its event marker or threshold
 foreach {source target from} {
     pg_ramp.raw pg_missing_ready.raw v(ready)
     pg_ramp.raw pg_missing_pgb.raw v(pgb)
-    pg_ramp.raw pg_missing_tail.raw v(tail)
+    pg_ramp.raw pg_missing_room.raw v(room)
     startup_antiphase.raw startup_missing_pgb.raw v(pgb)
     supply_settled.raw supply_missing_current.raw i(vsense)
     brownout_good.raw brownout_missing_event.raw v(event)
