@@ -209,14 +209,22 @@ set gateCapacitance [expr {[dict get $small cgate] + $padCapacitance}]
 set divide [dict get $small divide]
 
 # CONVERTER TRANSIENT
-# The startup bench itself, on the same netlist.
+# The startup bench itself, on the same netlist. It runs 30 us, so that the
+# output has recovered from charging the pg pin, which the model does not
+# carry.
 set handle [open [file join $root bench startup.sp]]
 set deck [split [read $handle] \n]
 close $handle
 set body [lmap line [lrange $deck 1 end] {
     if {[string match -nocase .include* $line] || [string match -nocase .end $line]} continue
+    if {[string match {.param run_us = *} $line]} {
+        set line {.param run_us = 30}
+    }
     set line
 }]
+if {[lsearch -exact $body {.param run_us = 30}] < 0} {
+    error "the startup bench has no run_us parameter to set"
+}
 set run [simulate converter [join $body \n]]
 set transistorOutput [step {
     set wave [raw::read [file join $run startup.raw]]
