@@ -794,3 +794,73 @@ ready is late at slow_cold (not fixed)
    17.4 us, 12.4 us after vdd crosses 1.0 V, against the 8 us that the
    start-up needs. A faster reference at ss, 0 C costs current at ff, 70 C
    by the native's 38 times spread, or mismatch by less gate area.
+
+Ready on time and at a level tied to vref
+------------------------------------------
+
+Figures here come from the startup and pg benches and from scratch decks
+(reference and pgcomp alone) run through ``signoff sim`` on a scratch
+configuration with the committed pgcomp.
+
+The settle node swung the whole supply at ss, 0 C
+   With two stack B currents (0.4 nA) charging and discharging it between
+   0 V and vout, settle fell from 1.40 V at 8 us to 0.56 V at 14 us in the
+   start-up at slow_cold and 200 mV, and ready rose at 15.0 us with vref
+   within 0.2 % for 4 us already, so pg read 0.797 V at 20 us. A regular-Vt
+   diode (MN13) now clamps settle near 0.45 V, and the timer hold MN8 is an
+   LVT device on the same gate, so it sinks many times the clamp current
+   and releases once settle falls about 0.1 V. The faster release let ready
+   up at 10.4 us with vref 2.1 % low, so the timer capacitor is three times
+   larger (about 50 fF, 2.5 us on the biasn copy). ready now rises at
+   11.3 us (slow_cold), 6.7 us (tt) and 5.6 us (fast_hot).
+
+The supply detector level moved with the PMOS threshold
+   MP3 compared vdd with vref plus one PMOS VSG. The detector is now a level
+   shift and a comparison of matched LVT fingers: MSH (six fingers, gate and
+   drain on vdd) carries the current of MSS (twelve fingers at vref), so
+   shift sits one vref below vdd, and MSC (six fingers, gate on shift)
+   pulls low down against half a stack B current (MP4) once shift is a
+   little above vref. The level is therefore about twice vref plus the body
+   effect of MSH. On the static pg ramp ready rises at 0.763 V (tt),
+   0.796 V (slow_cold), 0.738 V (fast_hot), 0.775 V (fs, 70 C) and 0.691 V
+   (sf, 0 C). MSC with eight fingers and MP4 at a quarter of a stack B
+   current moved the level down, not up (0.746, 0.776, 0.711 V), because
+   MSC's drain-induced barrier lowering at a high low node sets the balance
+   as much as its gate does, so that variant was dropped.
+
+ready followed the supply below 0.6 V
+   The low node is high below the level, and it holds both the timer (MN9)
+   and ready itself (MN12, LVT, W 1 um) down. MN12 keeps its drive where
+   the regular-Vt output inverters no longer hold ready. A 30 fF PMOS
+   capacitor from vdd (MC3) lifts low with a fast rise of vdd before MP4 has
+   current: without it low took about 40 us to charge at ss, 0 C and ready
+   rose on the 0.7 V plateau of the pg bench. ready now stays below a
+   quarter of vout from 0.30 V (fast_hot) and 0.43 V (tt) of vout up to the
+   release on the static pg ramp. Below about 0.3 V no device holds ready.
+
+   ========= ============= ======= ============ ======== =========
+   corner    ready_err_pct ready_v startup pg_v vref_err supply_na
+   ========= ============= ======= ============ ======== =========
+   tt        0.214         0.763   1.329        0.301    106.7
+   slow_cold 0.087         0.796   1.055        1.409    74.9
+   fast_hot  0.325         0.738   1.370        0.609    224.8
+   ========= ============= ======= ============ ======== =========
+
+   ready_err_pct and ready_v come from the pg bench with static = 1,
+   startup figures at 200 mV (one pg edge and pg_under_080_us = 0 at each
+   corner), supply_na from the supply bench for the reference and pgcomp
+   together. The pg bench's default ramp gives 0.236, 0.108 and 0.375 %. vref
+   at vdd = 1.0 V is unchanged (0.3598 V at tt, from -1.6 % at fs, 70 C to
+   +1.6 % at sf, 0 C).
+
+ready released below 0.70 V at sf, 0 C (not fixed)
+   At sf, 0 C ready rises on the pg bench's 0.69 V plateau (ready_v
+   0.691 V, ready_err_pct 1.33 %), because the detector's level is below
+   0.69 V there. A full stack B current in MP4 would raise it but adds about
+   6 nA at fast_hot, beyond the reference's 120 nA.
+
+ready waits too little after a fast ramp at ss, 0 C (not fixed)
+   On the pg bench at slow_cold with a 0.3 V/us ramp from zero, ready rises
+   with vref 2.95 % low (pg decides at 1.038 V with one edge). The settle
+   window is still about 10 % wide and the timer runs 2.5 us, while vref
+   needs longer after a fast ramp at ss, 0 C.

@@ -51,30 +51,24 @@ C {lab_pin.sym} 480 300 0 0 {name=l26 lab=vref}
 C {lab_pin.sym} 520 330 0 1 {name=l27 lab=s[1:5],vss}
 C {lab_pin.sym} 520 300 0 1 {name=l28 lab=vss}
 T {Settle detector sink, eight strings of the vref diode. At the settled vref it draws about three times the MP2 current, so settle falls once vref is within about 10 % of its final value and is low from there up. The margin covers the skew between the W = 1 um and W = 4 um natives at fs and sf.} 550 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 980 300 0 0 {name=l30 lab=vref}
-C {lab_pin.sym} 1020 330 0 1 {name=l31 lab=supply}
-C {lab_pin.sym} 1020 300 0 1 {name=l32 lab=vdd}
-T {Supply detector. It wins against one diode string once vdd is about one PMOS VSG above vref. Minimum area, because its gate couples the vdd ramp into vref.} 1050 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MN3[5:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l33 lab=supply,f[1:5]}
-C {lab_pin.sym} 1480 300 0 0 {name=l34 lab=vref}
-C {lab_pin.sym} 1520 330 0 1 {name=l35 lab=f[1:5],vss}
-C {lab_pin.sym} 1520 300 0 1 {name=l36 lab=vss}
-T {Supply detector load, one string of the vref diode, so its current follows the native current that MP3 must beat.} 1550 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1980 300 0 0 {name=l38 lab=supply}
-C {lab_pin.sym} 2020 330 0 1 {name=l39 lab=supplyb}
-C {lab_pin.sym} 2020 300 0 1 {name=l40 lab=vdd}
-T {Inverter for the supply detector, minimum size.} 2050 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l41 lab=supplyb}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=supply}
-C {lab_pin.sym} 20 630 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l44 lab=vss}
-T {Inverter for the supply detector, minimum size.} 50 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 300 0 0 {name=MSH[5:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l201 lab=vdd,h[1:5]}
+C {lab_pin.sym} 980 300 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 1020 330 0 1 {name=l203 lab=h[1:5],shift}
+C {lab_pin.sym} 1020 300 0 1 {name=l204 lab=vss}
+T {Supply detector level shift, six fingers of the vref diode in series. It carries the MSS current at twice MSS's current density, so shift sits about one vref below vdd.} 1050 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MSS[11:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l205 lab=shift,u[1:11]}
+C {lab_pin.sym} 1480 300 0 0 {name=l206 lab=vref}
+C {lab_pin.sym} 1520 330 0 1 {name=l207 lab=u[1:11],vss}
+C {lab_pin.sym} 1520 300 0 1 {name=l208 lab=vss}
+T {Sink of the level shift, twelve fingers of the vref diode in series at vref, so half a string's current. Few fingers, because every gate on vref slows its start.} 1550 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MSC[5:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l209 lab=low,c[1:5]}
+C {lab_pin.sym} 1980 300 0 0 {name=l210 lab=shift}
+C {lab_pin.sym} 2020 330 0 1 {name=l211 lab=c[1:5],vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l212 lab=vss}
+T {Compares shift with vref. It wins against MP4 once shift is a little above vref, which puts the level near twice vref plus the body effect of MSH, 0.69 to 0.80 V over the corners.} 2050 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 600 0 0 {name=MC1 L=3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l45 lab=slope}
 C {lab_pin.sym} 480 600 0 0 {name=l46 lab=vdd}
@@ -111,24 +105,24 @@ C {lab_pin.sym} 480 900 0 0 {name=l66 lab=charge}
 C {lab_pin.sym} 520 930 0 1 {name=l67 lab=timer}
 C {lab_pin.sym} 520 900 0 1 {name=l68 lab=vdd}
 T {Charges the timer with the biasn copy. It carries no current once the timer is at vdd.} 550 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 870 0 1 {name=l69 lab=timer}
-C {lab_pin.sym} 980 900 0 0 {name=l70 lab=settle}
-C {lab_pin.sym} 1020 930 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1020 900 0 1 {name=l72 lab=vss}
-T {Holds the timer down while vref is below its window. Regular Vt for low leakage at ff, 70 C.} 1050 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MN9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 1 {name=l73 lab=timer}
-C {lab_pin.sym} 1480 900 0 0 {name=l74 lab=supplyb}
-C {lab_pin.sym} 1520 930 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1520 900 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MN8 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l229 lab=timer}
+C {lab_pin.sym} 980 900 0 0 {name=l230 lab=settle}
+C {lab_pin.sym} 1020 930 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1020 900 0 1 {name=l232 lab=vss}
+T {Holds the timer down while vref is below its window. LVT against the regular-Vt clamp MN13, so it sinks many times the clamp current and beats the timer current at ss, 0 C, where the two stack B currents are only 0.4 nA.} 1050 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=MN9 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 1 {name=l233 lab=timer}
+C {lab_pin.sym} 1480 900 0 0 {name=l234 lab=low}
+C {lab_pin.sym} 1520 930 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1520 900 0 1 {name=l236 lab=vss}
 T {Holds the timer down while vdd is below the supply detector's level.} 1550 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MC2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MC2 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1980 900 0 0 {name=l78 lab=timer}
 C {lab_pin.sym} 2020 930 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l80 lab=vss}
-T {Timer capacitor, about 17 fF, charged by the biasn copy in about a microsecond.} 2050 840 0 0 0.2 0.2 {}
+T {Timer capacitor, about 50 fF, charged by the biasn copy in about 2.5 us, so that vref is within about 1.5 % of its final value at ss, 0 C when ready rises.} 2050 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=timer}
@@ -153,3 +147,28 @@ C {lab_pin.sym} 1480 1200 0 0 {name=l94 lab=timerb}
 C {lab_pin.sym} 1520 1230 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l96 lab=vss}
 T {Ready output inverter, minimum size.} 1550 1140 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MP4 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l214 lab=bias}
+C {lab_pin.sym} 20 1530 0 1 {name=l215 lab=low}
+C {lab_pin.sym} 20 1500 0 1 {name=l216 lab=vdd}
+T {Half a stack B current into low, which holds the timer and ready down while vdd is below the detector's level.} 50 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1500 0 0 {name=MC3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 1470 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 480 1500 0 0 {name=l218 lab=low}
+C {lab_pin.sym} 520 1530 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 520 1500 0 1 {name=l220 lab=vdd}
+T {Low capacitor, about 30 fF from vdd, so low follows a fast rise of vdd before MP4 has current.} 550 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=MN12 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 1 {name=l221 lab=ready}
+C {lab_pin.sym} 980 1500 0 0 {name=l222 lab=low}
+C {lab_pin.sym} 1020 1530 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 1020 1500 0 1 {name=l224 lab=vss}
+T {Holds ready down while vdd is below the detector's level. LVT, so it keeps its drive at 0.4 V, where the regular-Vt inverters no longer hold ready.} 1050 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MN13 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 1 {name=l225 lab=settle}
+C {lab_pin.sym} 1480 1500 0 0 {name=l226 lab=settle}
+C {lab_pin.sym} 1520 1530 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1520 1500 0 1 {name=l228 lab=vss}
+T {Clamps settle at one regular-Vt VGS, so the two stack B currents swing it only about 0.2 V.} 1550 1440 0 0 0.2 0.2 {}
