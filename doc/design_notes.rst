@@ -864,3 +864,62 @@ ready waits too little after a fast ramp at ss, 0 C (not fixed)
    with vref 2.95 % low (pg decides at 1.038 V with one edge). The settle
    window is still about 10 % wide and the timer runs 2.5 us, while vref
    needs longer after a fast ramp at ss, 0 C.
+
+Power-good in the whole converter
+---------------------------------
+
+Figures here are from ``signoff sim signoff/copstart.toml startup`` and
+``model`` on the committed netlists of the merged supervisor (nominal), as
+named.
+
+pg_early could not fail at 150 mV (E5, G4)
+   With the supervisor drawing 0.4 to 1 uA, the output settled just under
+   the rising threshold at 150 mV, so pg never rose there and pg_early read
+   0 us. With the supervisor within its budget the output at 150 mV now
+   passes the threshold at tt and fast_hot: in 60 us pg rises once, at
+   0.811 V (tt) and 0.889 V (fast_hot), and the output sags to 0.8035 V
+   (tt) and 0.8875 V (fast_hot) while the pin charges, then settles at
+   1.083 V and 1.351 V. At slow_cold it settles at 0.727 V and pg stays
+   low. The rows pg_rises_150mv and pg_clean_150mv now hold pg_early to a
+   run in which pg rises.
+
+   The case that pg_early guards now lies just below the input range. At
+   145 mV and tt (80 us) the output reaches the threshold at about 0.82 V,
+   the pin takes its charge from the 5 pF output faster than the pump
+   supplies it, and the output sags to 0.730 V: pg is high for 12.6 us with
+   the output under 0.80 V. The charge balance explains the sag. The pin
+   needs about 6 pF times 0.8 V, 4.8 pC, while the pump's spare current at
+   the threshold is a few tenths of a uA, so most of that charge leaves the
+   output capacitance in the pin's rise time (about 5 us). With 20 pF the
+   sag stops at 0.796 V and pg is high for 4.3 us under 0.80 V (100 us);
+   with 40 pF the output had not reached the threshold at 100 us. At
+   fast_hot and 140 mV, 20 pF gives a clean edge (lowest output after the
+   rise 0.840 V, against 0.794 V and 0.63 us with 5 pF). The datasheet
+   states the 150 mV input floor for a clean pg with 5 pF.
+
+The model was compared with an output still recovering from the pin
+   At slow_cold the pin charges from about 15 us, and at 20 us the output
+   was still 30 mV under its settled value, which the model does not carry.
+   The model bench now runs the converter for 30 us: at slow_cold the
+   model's error fell from 2.63 % (1.3916 V against 1.4281 V) to 0.60 %
+   (1.4196 V).
+
+res_xhigh_po doubles the run time of the converter
+   The kit models res_xhigh_po with a voltage-dependent behavioural body
+   resistor, and pgcomp holds 58 of them. A 20 us start-up at tt took 84 s
+   of one thread, against 45 s with the same units as plain resistors
+   (scratch netlist, timing only). Each unit still stands as its own device,
+   so that the divider's distributed capacitance and its matching are
+   simulated as drawn. The ring mismatch rows now read the 150 mV start-up
+   at 20 us (the output is at 0.55 V there at slow_cold against 0.63 V at
+   60 us), which saves ten long runs.
+
+A DC sweep does not follow the comparator's branch
+   A ``.dc`` sweep of vout up and then down jumped between the two branches
+   of the hysteretic comparator at almost every point in the window (pg
+   bench, scratch deck, tt). The static thresholds are read instead on a
+   ramp across the window only (pg bench, static = 1): vout settles at
+   0.7 V for 30 us, then ramps to 1.0 V and back to 0.6 V at 0.001 V/us. It
+   gave the thresholds of the full ramp within 1.5 mV at tt, slow_cold and
+   fast_hot in half the run time, and halving its rate moved them by 3.4 mV
+   or less.
