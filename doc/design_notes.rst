@@ -794,3 +794,70 @@ ready is late at slow_cold (not fixed)
    17.4 us, 12.4 us after vdd crosses 1.0 V, against the 8 us that the
    start-up needs. A faster reference at ss, 0 C costs current at ff, 70 C
    by the native's 38 times spread, or mismatch by less gate area.
+
+Power-good after the brown-out bench
+------------------------------------
+
+Figures here come from bench/brownout.sp at 200 mV (run through a scratch
+configuration that only raises the run time limit and saves kill, pgi, room
+and above) and from the pg bench with static = 1 and dip = 1, nominal.
+
+The static rising threshold sat low
+   With taps 20 and 24 of 49 the pg bench (static = 1) gave rising
+   thresholds of 0.8455 V (tt), 0.8651 V (slow_cold), 0.8306 V (fast_hot),
+   0.838 V (fs, 70 C) and 0.8607 V (sf, 0 C), a mean of 0.848 V against the
+   0.875 V centre of the window. The divider is now 48 units of the same
+   sheet and total resistance with the rising tap at 19 and the falling tap
+   at 22. The static figures are:
+
+   ===========  ======  ======  ==========
+   corner       rise V  fall V  hysteresis
+   ===========  ======  ======  ==========
+   tt           0.8712  0.7733  0.0979
+   slow_cold    0.8968  0.7772  0.1196
+   fast_hot     0.8561  0.7566  0.0995
+   fs, 70 C     0.8637  0.7587  0.1050
+   sf, 0 C      0.8881  0.7817  0.1065
+   ===========  ======  ======  ==========
+
+   The mean rising threshold is 0.875 V. The falling threshold is 30 to
+   45 mV higher than before, so a brown-out is seen earlier, and the dip to
+   0.85 V still leaves pg high with one edge at all five corners (lowest pin
+   1.09 V at fs, 70 C, run with MN11 at W 32). The spread over 30 mismatch
+   samples was not run.
+
+pg stayed high when the generator dropped to half
+   At slow_cold the output falls at about 0.07 V/us to 0 V. The divider lags
+   the fall by about 2.5 us, so room and the comparator turned pgb high only
+   at vout 0.55 V (2.4 us after vout passed 0.70 V). pgb then follows the
+   output down, and the W 4 pull-down with 0.45 V on its gate at ss, 0 C
+   sinks well under 1 uA. The kill path did not help, because MPK needed
+   the pin a PMOS threshold above vout and MNS, gated by vout, still held
+   kill. The pin sat at 0.6 V until the output recovered: 15.6 us above
+   0.3 V with the output under 0.70 V.
+
+   MPK's gate is now pgi, so once the comparator reports the output low the
+   pin's full charge drives kill through MKD. MNS is L 4, MKD W 2, MNK W 32
+   and MN11 W 16. MN11 at W 32 loaded pgb so much that the decision came
+   0.5 us later, and was worse. With the final sizes the load step (event
+   1) gives 2.3 us at slow_cold, from 3.6 us. The generator at half (event
+   2) gives 12.6 us: the pin falls from 0.92 V to 0.35 V within 2.5 us of the
+   decision and then stalls just above 0.3 V, because kill charges to only
+   about 0.39 V (pin minus the LVT diode drop at ss, 0 C) and decays to
+   0.28 V, and pgb follows the output to zero. At fs, 70 C the same event
+   gave 2.6 us with MN11 and MNK at W 16 and MKD W 0.42. Not fixed at
+   slow_cold. Every gate drive left after a late decision is under about
+   0.45 V at ss, 0 C, so the fix has to be an earlier decision on a falling
+   output (a falling path that does not lag by the divider's 2.5 us) or a
+   kill node held above the pin.
+
+Headroom
+   room above vout/2 does not mark the comparator's headroom. On a ramp
+   from zero (pg bench, ramp = 0.3) room floats near vout/2 while the bias
+   is unpowered, crossing it at 0.35 V at tt and staying within 0.1 V of it
+   up to 0.9 V at slow_cold. On the static window room follows sense
+   through the replica, so at slow_cold it crossed vout/2 only at 0.898 V,
+   3 mV before the decision, while the logic reads room through LVT gates
+   with a threshold near 0.35 V. The tail sits at vref minus one VGS, 46 mV
+   at slow_cold at the decision, so its sink has only about 2 kT/q there at
+   every vout.

@@ -10,11 +10,11 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=pg}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R[48:0] W=0.35 L=83 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd,tap[48:1]}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tap[48:1],vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R[47:0] W=0.35 L=84.7 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd,tap[47:1]}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tap[47:1],vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {Divider, 49 identical res_xhigh_po units of about 0.61 Mohm, 30 Mohm in all (33 nA at 1.0 V). The sheet of 2 kohm per square gives six times less capacitance than res_high_po for the same resistance, so the string's RC is about 16 us and the rising tap lags a ramp by about 2.3 us.} 50 -60 0 0 0.2 0.2 {}
+T {Divider, 48 identical res_xhigh_po units of about 0.62 Mohm, 30 Mohm in all (33 nA at 1.0 V). The sheet of 2 kohm per square gives six times less capacitance than res_high_po for the same resistance, so the string's RC is about 16 us and the rising tap lags a ramp by about 2.3 us.} 50 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 500 0 0 0 {name=RB[8:0] W=0.35 L=400 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l4 lab=vdd,rb[8:1]}
 C {lab_pin.sym} 500 30 0 1 {name=l5 lab=rb[8:1],biasn}
@@ -27,17 +27,17 @@ C {lab_pin.sym} 980 0 0 0 {name=l9 lab=vss}
 T {Pad pull-up, about 0.85 Mohm. From a 1.39 V output it takes the 6 pF pin past 70 % of vout in about 6 us and draws at most 1.6 uA, within the pump's spare current at 200 mV, so vout stays far above the falling threshold.} 1050 -60 0 0 0.2 0.2 {}
 T {TAP SELECT} -40 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 220 0 0 {name=MN1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l10 lab=tap[20]}
+C {lab_pin.sym} 20 190 0 1 {name=l10 lab=tap[19]}
 C {lab_pin.sym} -20 220 0 0 {name=l11 lab=pgb}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=sense}
 C {lab_pin.sym} 20 220 0 1 {name=l13 lab=vss}
-T {Rising tap 20 of 49 (0.87 V at vref 0.356 V) while pg is low. Native, so it passes 0.36 V with 0.7 V on its gate.} 50 160 0 0 0.2 0.2 {}
+T {Rising tap 19 of 48 while pg is low, which centres the static rising threshold near 0.875 V over the five corners. Native, so it passes 0.36 V with 0.7 V on its gate.} 50 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 220 0 0 {name=MN2 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 520 190 0 1 {name=l14 lab=tap[24]}
+C {lab_pin.sym} 520 190 0 1 {name=l14 lab=tap[22]}
 C {lab_pin.sym} 480 220 0 0 {name=l15 lab=pgi}
 C {lab_pin.sym} 520 250 0 1 {name=l16 lab=sense}
 C {lab_pin.sym} 520 220 0 1 {name=l17 lab=vss}
-T {Falling tap 24 of 49 (0.73 V at vref 0.356 V) while pg is high, about 140 mV of hysteresis on a stiff supply.} 550 160 0 0 0.2 0.2 {}
+T {Falling tap 22 of 48 while pg is high (0.76 to 0.78 V static, 100 to 120 mV of hysteresis), high enough that a brown-out is seen early.} 550 160 0 0 0.2 0.2 {}
 T {BIAS} -40 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MN20[4:0] L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l18 lab=biasn}
@@ -193,34 +193,34 @@ C {lab_pin.sym} -20 1980 0 0 {name=l115 lab=pgb}
 C {lab_pin.sym} 20 1950 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 20 1980 0 1 {name=l117 lab=vdd}
 T {Pad pull-up switch. L 2 keeps its leakage at fs and 70 C near 1 nA.} 50 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1980 0 0 {name=MN11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1980 0 0 {name=MN11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1950 0 1 {name=l118 lab=pg}
 C {lab_pin.sym} 480 1980 0 0 {name=l119 lab=pgb}
 C {lab_pin.sym} 520 2010 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 520 1980 0 1 {name=l121 lab=vss}
-T {Pad pull-down, LVT so that it still sinks microamps with pgb at 0.5 V while vout falls.} 550 1920 0 0 0.2 0.2 {}
+T {Pad pull-down, LVT and W 16, so that it still sinks about 2 uA at ss, 0 C with pgb at 0.5 V while vout falls. Wider loads pgb and delays the decision.} 550 1920 0 0 0.2 0.2 {}
 T {BROWN-OUT} -40 2110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MPK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l122 lab=kd}
-C {lab_pin.sym} -20 2200 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} -20 2200 0 0 {name=l123 lab=pgi}
 C {lab_pin.sym} 20 2170 0 1 {name=l124 lab=pg}
 C {lab_pin.sym} 20 2200 0 1 {name=l125 lab=pg}
-T {Brown-out sense, in its own n-well on pg. It conducts once the pin is a threshold above vout, so the pin's own charge powers the brown-out pull-down.} 50 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2200 0 0 {name=MKD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Brown-out sense, in its own n-well on pg, gate on pgi. It conducts fully once the comparator reports the output low, and otherwise once the pin is a threshold above vout, so the pin's own charge powers the brown-out pull-down.} 50 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2200 0 0 {name=MKD L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 2170 0 1 {name=l126 lab=kd}
 C {lab_pin.sym} 480 2200 0 0 {name=l127 lab=kd}
 C {lab_pin.sym} 520 2230 0 1 {name=l128 lab=kill}
 C {lab_pin.sym} 520 2200 0 1 {name=l129 lab=vss}
-T {Diode, so kill keeps its charge and MNK stays on after the pin has fallen below a threshold above vout.} 550 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MNS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Diode, so kill keeps its charge and MNK stays on after the pin has fallen. W 2 so that kill charges within about 0.5 V of the pin at ss, 0 C before MN11 pulls the pin down.} 550 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MNS L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2170 0 1 {name=l130 lab=kill}
 C {lab_pin.sym} 980 2200 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1020 2230 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 1020 2200 0 1 {name=l133 lab=vss}
-T {Holds kill low while vout is above about one regular-Vt threshold, so a dip to 0.85 V does not fire; clears kill once vout recovers.} 1050 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2200 0 0 {name=MNK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Holds kill low while vout is above about one regular-Vt threshold, so a dip to 0.85 V does not fire, and clears kill once vout recovers. L 4 so that MPK wins once pgi is low.} 1050 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2200 0 0 {name=MNK L=0.5 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 2170 0 1 {name=l134 lab=pg}
 C {lab_pin.sym} 1480 2200 0 0 {name=l135 lab=kill}
 C {lab_pin.sym} 1520 2230 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1520 2200 0 1 {name=l137 lab=vss}
-T {Brown-out pull-down on the pin. With kill held near 0.9 V it takes the 6 pF pin under 0.3 V within about 3 us.} 1550 2140 0 0 0.2 0.2 {}
+T {Brown-out pull-down on the pin, W 32 because kill reaches only about 0.4 V at ss, 0 C when the pin is near 0.9 V.} 1550 2140 0 0 0.2 0.2 {}
