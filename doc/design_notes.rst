@@ -823,8 +823,9 @@ The static rising threshold sat low
    The mean rising threshold is 0.875 V. The falling threshold is 30 to
    45 mV higher than before, so a brown-out is seen earlier, and the dip to
    0.85 V still leaves pg high with one edge at all five corners (lowest pin
-   1.09 V at fs, 70 C, run with MN11 at W 32). The spread over 30 mismatch
-   samples was not run.
+   1.09 V at fs, 70 C). On that dip run pgb falls at vout 0.53 V at
+   fast_hot and fs, 70 C, before the reference is settled, so decide_v reads
+   0.53 V there. The spread over 30 mismatch samples was not run.
 
 pg stayed high when the generator dropped to half
    At slow_cold the output falls at about 0.07 V/us to 0 V. The divider lags
@@ -844,9 +845,8 @@ pg stayed high when the generator dropped to half
    2) gives 12.6 us: the pin falls from 0.92 V to 0.35 V within 2.5 us of the
    decision and then stalls just above 0.3 V, because kill charges to only
    about 0.39 V (pin minus the LVT diode drop at ss, 0 C) and decays to
-   0.28 V, and pgb follows the output to zero. At fs, 70 C the same event
-   gave 2.6 us with MN11 and MNK at W 16 and MKD W 0.42. Not fixed at
-   slow_cold. Every gate drive left after a late decision is under about
+   0.28 V, and pgb follows the output to zero. The same event gives 1.4 us
+   at tt and 2.6 us at fs, 70 C. Not fixed at slow_cold. Every gate drive left after a late decision is under about
    0.45 V at ss, 0 C, so the fix has to be an earlier decision on a falling
    output (a falling path that does not lag by the divider's 2.5 us) or a
    kill node held above the pin.
