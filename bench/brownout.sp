@@ -11,10 +11,10 @@ copstart brown-out: the output pulled down with power-good high
 * event = 1: the load steps from 1 to 10 uA for 15 us and back.
 * event = 2: the generator drops to half of vdd for 20 us and back.
 * vfall is the falling threshold against which the pin is judged: the
-* lowest static falling threshold of pgcomp over the corners today (0.72 V
-* at fast_hot, nominal), rounded down for mismatch.
+* lowest static falling threshold of pgcomp over tt, slow_cold, fast_hot,
+* fs, 70 C and sf, 0 C (0.757 V at fast_hot, nominal), rounded down.
 .param event = 1
-.param vfall = 0.70
+.param vfall = 0.75
 .param start = 25u
 .param hold = {event > 1.5 ? 20u : 15u}
 .param recovery = 25u

@@ -58,11 +58,11 @@ creceiver pg 0 5p
 
 .control
 set num_threads=1
-save vout pg vref ready xpgcomp.pgb xpgcomp.above xpgcomp.room
+save vout pg vref ready xpgcomp.pgb xpgcomp.above xpgcomp.room xpgcomp.tail xpgcomp.mirror xpgcomp.right
 tran 10n $&stop 0 $&maxstep
 let pgb = v(xpgcomp.pgb)
 let above = v(xpgcomp.above)
 let room = v(xpgcomp.room)
-write pg.raw v(vout) v(pg) v(vref) v(ready) pgb above room
+write pg.raw v(vout) v(pg) v(vref) v(ready) pgb above room v(xpgcomp.tail) v(xpgcomp.mirror) v(xpgcomp.right)
 .endc
 .end

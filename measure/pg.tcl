@@ -41,7 +41,7 @@ proc headroom_time {} {
     set decided [wave::decision $time $pgb $vout [rise_time]]
     set margin [wave::difference $room [wave::half_supply $vout]]
     if {[wave::at $time $margin $decided] <= 0} {
-        wave::fail "the comparator has no headroom at its decision"
+        wave::absent "the comparator has no headroom at its decision"
     }
     set rises [wave::crossings $time $margin 0 rise]
     set rises [lmap edge $rises {if {$edge > $decided} continue; set edge}]

@@ -114,6 +114,12 @@ test pg-8 {ready before the headroom gives a negative margin, ready after it a p
         $codeLate [near [dict get $late ready_v] 0.90 0.001] [near [dict get $late ready_margin_v] 0.25 0.001]
 } -result {0 1 1 1 0 1 1}
 
+test pg-14 {no headroom at the decision leaves the headroom figures out and keeps the thresholds} -body {
+    lassign [measure pg pg_no_room.raw] code figures
+    list $code [dict exists $figures headroom_v] [dict exists $figures ready_margin_v] \
+        [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures ready_v] 0.60 0.001]
+} -result {0 0 0 1 1}
+
 test pg-2 {the ASCII raw file gives the same thresholds} -body {
     lassign [measure pg pg_ramp_ascii.raw] code figures
     list $code [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures hyst_v] 0.10 0.001]

@@ -87,7 +87,7 @@ proc dead_case {path} {
 # pgb falls at decideTime until pg falls, with a power-up dip from 20 to
 # 20.5 us; the replica (room) passes half of vout at vout = 0.65 V, as a
 # straight line so that the crossing interpolates exactly
-proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6}} {
+proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6} {roomLevel 0.65}} {
     set step 10e-9
     set time {}
     set vout {}
@@ -122,7 +122,7 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6
             set decided [expr {$t >= 20e-6 && $t < 20.5e-6}]
         }
         lappend pgb [expr {$decided ? 0.0 : $v}]
-        lappend room [expr {0.5 * $v + ($v - 0.65)}]
+        lappend room [expr {0.5 * $v + ($v - $roomLevel)}]
     }
     write_raw $path {time v(vout) v(pg) v(vref) v(ready) v(pgb) v(room)} \
         [list $time $vout $pg $vref $ready $pgb $room] $format
@@ -388,6 +388,7 @@ pg_case [file join $folder pg_ramp.raw] 0.86 0.76
 pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
 pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
 pg_case [file join $folder pg_late_decision.raw] 0.86 0.76 binary 60e-6 87e-6
+pg_case [file join $folder pg_no_room.raw] 0.86 0.76 binary 60e-6 84e-6 2.0
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
 dip_case [file join $folder pg_dip_hold.raw] hold
