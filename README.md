@@ -148,7 +148,7 @@ rerun alone with ngspice).
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_hyst (signoff/copstart.toml) |
+| tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_ramp_one_edge (signoff/copstart.toml), on the three nominal pg runs |
 | tests/faults/pump_gate_index.patch | pump capacitor k drawn on gate (k mod 4) + 1, one bus off | LVS of the pump (signoff/core.toml) |
 | tests/faults/pump_pwell_source.patch | every pump diode's p-well strapped to its cathode instead of its anode | spec:diode_ideality (signoff/copstart.toml), through the model's fitted ideality |
 
@@ -159,10 +159,12 @@ script in measure/ reads it and prints the figures.
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, 5 pF and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us at 150 mV; tank_series = 1 selects the series-loss tank, and tank_srf gives the inductors a self-resonance (none by default) | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, cout (5 pF) and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us below 175 mV, or run_us; tank_series = 1 selects the series-loss tank, and tank_srf gives the inductors a self-resonance (none by default) | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vout_after_pg_v, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| brownout | as startup at vdd, settled with pg high, then at 25 us a load step from 1 to 10 uA for 15 us (event = 1) or the generator at half for 20 us (event = 2), and 25 us to recover | dead_us (pin above 0.3 V while vout is under vfall, 0.75 V), recovered, vout_min_v, pg_before |
+| supply | reference and pgcomp, vout raised to 1.0 V in 10 us through 1 kohm and held for 300 us | supply_na (mean of the last 20 us), pg_high |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
-| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, then 0.01 V/us to 1.05 V and back to 0.5 V; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA, slow = 1 ramps at 0.001 V/us | rise_v, fall_v, hyst_v, pg_edges, ready_err_pct |
+| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, held 30 us, then across the window to 1.0 V and down to 0.6 V at rate (0.001 V/us, static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate; ramp > 0 ramps from zero at that rate; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
 | pump | pump alone, 30 MHz sine gates of 0.4 V through 100 ohm, 1.17 uA out | step1_v to step9_v, stage_min_v, vout_v |
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
