@@ -206,12 +206,12 @@ C {lab_pin.sym} -20 2200 0 0 {name=l123 lab=pgi}
 C {lab_pin.sym} 20 2170 0 1 {name=l124 lab=pg}
 C {lab_pin.sym} 20 2200 0 1 {name=l125 lab=pg}
 T {Brown-out sense, in its own n-well on pg, gate on pgi. It conducts fully once the comparator reports the output low, and otherwise once the pin is a threshold above vout, so the pin's own charge powers the brown-out pull-down.} 50 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2200 0 0 {name=MKD L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 2200 0 0 {name=MKD L=0.9 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 520 2170 0 1 {name=l126 lab=kd}
 C {lab_pin.sym} 480 2200 0 0 {name=l127 lab=kd}
 C {lab_pin.sym} 520 2230 0 1 {name=l128 lab=kill}
 C {lab_pin.sym} 520 2200 0 1 {name=l129 lab=vss}
-T {Diode, so kill keeps its charge and MNK stays on after the pin has fallen. W 2 so that kill charges within about 0.5 V of the pin at ss, 0 C before MN11 pulls the pin down.} 550 2140 0 0 0.2 0.2 {}
+T {Native diode, so kill keeps its charge and MNK stays on after the pin has fallen. An LVT diode left kill about 0.5 V under the pin, and at ss, 0 C the pin stalled near 0.3 V with vout collapsing.} 550 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MNS L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2170 0 1 {name=l130 lab=kill}
 C {lab_pin.sym} 980 2200 0 0 {name=l131 lab=vdd}
