@@ -990,3 +990,17 @@ Headroom
    with a threshold near 0.35 V. The tail sits at vref minus one VGS, 46 mV
    at slow_cold at the decision, so its sink has only about 2 kT/q there at
    every vout.
+
+The pin stalled near 0.3 V with the generator at half at ss, 0 C
+   With the generator at half, the output falls at about 0.07 V/us to
+   zero. The divider lags that fall by about 2.5 us, so the comparator turns
+   pgb high only at 0.55 to 0.59 V, and pgb then follows the collapsing
+   output, which leaves MN11 little gate drive. The brown-out path took over,
+   but its LVT diode MKD charged kill only to about 0.39 V, 0.5 V under the
+   pin, and MNK stalled with the pin at 0.30 to 0.32 V: 12.6 us above 0.3 V
+   with vout under the falling threshold (brownout, event 2, slow_cold,
+   scratch configuration of the helper's netlist). MKD is now a native
+   diode (nfet_03v3_nvt, W 2 L 0.9), whose smaller drop leaves kill high
+   enough for MNK to take the pin to 0 V: 3.03 us (brownout, event 2,
+   slow_cold, 200 mV, signoff sim on a copy of the configuration with that
+   netlist).
