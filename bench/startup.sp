@@ -25,11 +25,12 @@ bload load 0 i = {iload} * tanh(max(v(load), 0) / 25m)
 cpg pg 0 6p  $ pad and microcontroller input
 
 * RUN LENGTH
-* At 150 mV the output settles near the power-good threshold, and pg needs
-* about 60 us to show whether it gives one clean edge. run_us sets another
+* From 125 to 175 mV the output settles near the power-good threshold, and
+* pg needs about 60 us to show whether it gives one clean edge. At 100 mV
+* the pump does not lift the output, which 20 us shows. run_us sets another
 * length.
 .param run_us = 0
-.param stop = {run_us > 0 ? run_us * 1u : vdd < 0.175 ? 60u : 20u}
+.param stop = {run_us > 0 ? run_us * 1u : vdd < 0.175 && vdd > 0.125 ? 60u : 20u}
 .csparam stop = {stop}
 
 .control

@@ -21,15 +21,26 @@ proc fall_time {} {
 }
 
 # ready is taken from vout = 0.5 V on, because below that the logic that
-# drives it cannot hold a level and it follows the supply. A ready already
-# high there is taken as released at 0.5 V.
+# drives it cannot hold a level and it follows the supply. Its release is
+# its last rise through half of vout before vout first comes within 2 % of
+# its highest value, so a ready that follows a fast power-up and drops again
+# is released where it rises for good. A ready already high at 0.5 V that
+# never drops is taken as released there.
 proc ready_time {} {
     global time vout ready
     set powered [wave::first_crossing $time $vout 0.5 rise]
+    set top [wave::extreme $time $vout [lindex $time 0] [lindex $time end] max]
+    set reached [wave::first_crossing $time $vout [expr {0.98 * $top}] rise $powered]
+    set margin [wave::difference $ready [wave::scaled $vout 0.5]]
+    set rises [wave::crossings $time $margin 0 rise $powered]
+    set rises [lmap edge $rises {if {$edge > $reached} continue; set edge}]
+    if {[llength $rises] > 0} {
+        return [lindex $rises end]
+    }
     if {[wave::at $time $ready $powered] > 0.25} {
         return $powered
     }
-    wave::first_crossing $time [wave::difference $ready [wave::scaled $vout 0.5]] 0 rise $powered
+    wave::first_crossing $time $margin 0 rise $powered
 }
 
 # The comparator's output is valid while its replica branch (room) carries

@@ -120,6 +120,11 @@ test pg-14 {no headroom at the decision leaves the headroom figures out and keep
         [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures ready_v] 0.60 0.001]
 } -result {0 0 0 1 1}
 
+test pg-15 {a ready that follows the power-up and drops is released where it rises again} -body {
+    lassign [measure pg pg_ready_glitch.raw] code figures
+    list $code [near [dict get $figures ready_v] 0.90 0.001] [near [dict get $figures ready_margin_v] 0.25 0.001]
+} -result {0 1 1}
+
 test pg-2 {the ASCII raw file gives the same thresholds} -body {
     lassign [measure pg pg_ramp_ascii.raw] code figures
     list $code [near [dict get $figures rise_v] 0.86 0.001] [near [dict get $figures hyst_v] 0.10 0.001]

@@ -87,7 +87,7 @@ proc dead_case {path} {
 # pgb falls at decideTime until pg falls, with a power-up dip from 20 to
 # 20.5 us; the replica (room) passes half of vout at vout = 0.65 V, as a
 # straight line so that the crossing interpolates exactly
-proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6} {roomLevel 0.65}} {
+proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6} {roomLevel 0.65} {glitch 0}} {
     set step 10e-9
     set time {}
     set vout {}
@@ -115,7 +115,7 @@ proc pg_case {path rise fall {format binary} {readyTime 60e-6} {decideTime 84e-6
         lappend vout $v
         lappend pg [expr {$high ? $v : 0.0}]
         lappend vref [expr {0.3 * (1 - exp(-$t / 20e-6))}]
-        lappend ready [expr {$t >= $readyTime ? $v : 0.0}]
+        lappend ready [expr {$t >= $readyTime || ($glitch && $t < 55e-6) ? $v : 0.0}]
         if {$t >= $decideTime} {
             set decided [expr {$t <= 105e-6 || $high}]
         } else {
@@ -389,6 +389,8 @@ pg_case [file join $folder pg_ramp_ascii.raw] 0.86 0.76 ascii
 pg_case [file join $folder pg_late_ready.raw] 0.86 0.76 binary 90e-6
 pg_case [file join $folder pg_late_decision.raw] 0.86 0.76 binary 60e-6 87e-6
 pg_case [file join $folder pg_no_room.raw] 0.86 0.76 binary 60e-6 84e-6 2.0
+# ready follows the supply up to 0.55 V, drops and is released at 90 us
+pg_case [file join $folder pg_ready_glitch.raw] 0.86 0.76 binary 90e-6 84e-6 0.65 1
 edge_case [file join $folder pg_slow_edge.raw] 0
 edge_case [file join $folder pg_chatter.raw] 1
 dip_case [file join $folder pg_dip_hold.raw] hold
