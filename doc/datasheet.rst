@@ -564,38 +564,73 @@ Power-good
 ~~~~~~~~~~
 
 pg swings from vss to vout, so its high level follows the rail, not the
-receiver's own supply. Its pull-up is a switch and a 0.85 Mohm poly
-resistor, which charges the 6 pF pin as an RC of about 5 us. In the
-start-up at 200 to 250 mV pg took 9.98 to 12.24 us from 10 to 90 % of vout
-at tt and fast_hot (pg_edge_us in record/vout_vs_vin.csv, make record-vin).
-At slow_cold it had reached only 76 % of vout at the end of the 20 us run
-at 200 mV (pg_v 1.050 V against 1.388 V). The receiver must therefore have
-a Schmitt-trigger input supplied from vout. A plain CMOS input would draw
-crowbar current through an edge of several microseconds and could toggle
-on the pump ripple of vout.
+receiver's own supply. The comparator watches a 48-unit res_xhigh_po
+divider of vout against the reference (0.360 V at tt) and switches from tap
+19 to tap 22 once pg is high, so pg rises near 0.87 V and falls near
+0.77 V. pg is held low until the reference's ready is up, which needs vref
+settled, vout no longer rising faster than about 0.1 V/us and vout above
+about twice vref. The pull-up is a switch and a 0.85 Mohm poly resistor,
+which charges the 6 pF pin as an RC of about 5 us, so the receiver must
+have a Schmitt-trigger input supplied from vout. A plain CMOS input would
+draw crowbar current through the slow edge and could toggle on the pump
+ripple.
 
-At 150 mV the output settles within tens of mV of the rising threshold.
-When pg rises there, charging the pin droops the output below 0.80 V while
-the hysteresis holds pg high, for up to 5.36 us at fast_hot (row pg_early,
-startup at 150 mV, make test). A receiver that acts on pg at once can
-therefore see it high on a rail below 0.80 V at the lowest input.
+.. list-table:: Supervisor supply current at vout = 1.0 V (reference and pgcomp, pg high)
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - current
+     - limit
+     - run
+   * - tt
+     - 106.6 nA
+     - 150 nA
+     - supply, scratch run of the committed netlists
+   * - slow_cold
+     - 74.9 nA
+     - 150 nA
+     - supply, scratch run of the committed netlists
+   * - fast_hot
+     - 225.5 nA
+     - 300 nA
+     - supply, scratch run of the committed netlists
+
+The sign-off figures of these rows, and of fs, 70 C and sf, 0 C, are in
+README.md. At tt the divider takes about 33 nA, the bias string about
+32 nA and its copies about 20 nA, and the reference about 24 nA (scratch
+decks of each block, design notes). The reference's native stack sets most
+of the rise at fast_hot.
+
+pg is valid down to a dead rail. When the comparator reports the rail low,
+a brown-out path charges a node from the pin through a native diode, and an
+LVT pull-down on that node takes the pin to 0 V even after vout has
+collapsed. On a load step from 1 to 10 uA and with the generator dropping
+to half, the pin is above 0.3 V with vout under 0.75 V for at most 5 us
+(brownout bench). Below about 0.3 V of vout no device is powered, so the pin
+is then held only by its own discharged state.
+
+At 150 mV the output passes the rising threshold at tt and fast_hot, and
+charging the pin from the 5 pF output sags it close to the falling level
+(lowest output after pg rises 0.8035 V at tt, startup at 150 mV, scratch
+run). Below the input range the sag is deeper: at 145 mV and tt pg was
+high for 12.6 us with vout under 0.80 V, and for 4.3 us with 20 pF on vout.
+A clean pg below 150 mV therefore needs more than 20 pF on vout, which no
+run has yet shown.
 
 Known limits
 ~~~~~~~~~~~~
 
-The first three are listed in signoff/pending with their records.
+The first is listed in signoff/pending with its records.
 
 - At the fs, 70 C crossing the clamp first sinks 1 uA at 1.260 V on the
   rippled ramp, under the 1.3 V row (clampramp, extracted clamp,
   doc/crossings.rst). The converter still gives 1.285 V from 200 mV there.
-- At the same crossing pg rises at 0.708 V on the 0.01 V/us ramp, under
-  the 0.80 V row (pg bench, schematic, doc/crossings.rst), while a scratch
-  start-up run at 200 mV there gave its one edge at 1.06 V.
-- At 150 mV pg can be high while the output is below 0.80 V, for up to
-  5.36 us at fast_hot (see "Power-good" above).
-- The thresholds are read on a 0.01 V/us ramp. The comparator takes 1.2 to
-  2.6 us to decide, and on a ramp ten times slower the rising threshold
-  reads 25 to 48 mV lower (doc/design_review.rst, C5).
+- Below 150 mV pg can be high while the output is under 0.80 V (see
+  "Power-good" above).
+- The comparator's input moves vref by -1.8 to +1.2 % while vout ramps at
+  0.3 V/us (scratch deck, design notes); ready holds pg until vout stops
+  rising, so the thresholds are read on a settled reference.
 - The start-up limits at slow_cold hold only with inductors that
   self-resonate at 250 MHz or more (see "Inductors" above).
 
@@ -607,7 +642,7 @@ Not covered in this release
 - The output is not regulated, and there is no hand-over to the
   microcontroller's converter. Both come later.
 - The reference and pgcomp are simulated from their schematics, as they are
-  not drawn yet.
+  not drawn yet (listed in signoff/pending).
 
 Model
 -----

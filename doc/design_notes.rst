@@ -1004,3 +1004,13 @@ The pin stalled near 0.3 V with the generator at half at ss, 0 C
    enough for MNK to take the pin to 0 V: 3.03 us (brownout, event 2,
    slow_cold, 200 mV, signoff sim on a copy of the configuration with that
    netlist).
+
+ready released into the last 2 % of vref at ss, 0 C
+   With the 50 fF timer capacitor, two of eight mismatch samples of the
+   start-up at slow_cold and 200 mV decided with vref 2.03 % and 2.11 % off
+   its final value (row ref_start_mm), while pg reached 0.984 V or more at
+   20 us. The timer capacitor MC2 is now W 4.5 um (about 75 fF): the eight
+   samples then read 0.89 to 1.74 % and pg 0.922 to 1.070 V (startup,
+   slow_cold, 200 mV, 8 samples and nominal, signoff sim on the committed
+   netlists). The two rows now share the ready delay between them, with
+   about 13 % margin on ref_start_mm and 2.4 % on main_pg_mm.

@@ -340,3 +340,98 @@ The reviewers also checked and found sound the 5 ohm source drop, the tank
 loss per stage, the antiphase start-up margin at slow_cold and 150 mV, the
 pump output time constant and the ESD diodes on the gate pads. These were
 not rerun here.
+
+The power-good redesign was reviewed once more on a clean clone (G1 to
+G8). The fixes below change the reference (a fifth of its current, a ready
+from a settle, a slope and a supply detector, timed from the resistor bias)
+and pgcomp (a res_xhigh_po divider and bias, an LVT NMOS input pair with its
+body on the substrate, a brown-out pull-down fired by the rail). Figures
+are from the runs named, on the merged netlists, nominal unless samples are
+given. The sign-off figures of every row are in README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - G1
+     - main_pg failed at slow_cold and 200 mV (pg 0.762 V at 20 us): the
+       PMOS input pair coupled the output's slope into vref (0.07 V per
+       V/us), and ready waited on a native-timed delay.
+     - a locked row missed
+     - LVT NMOS input pair with its body on the substrate and vref on the
+       mirror's diode side; a settle detector whose node is clamped, so
+       ready comes at 11.3 us at slow_cold.
+     - startup at 200 mV, rows main_pg, pg_one_edge and ref_start at every
+       corner, main_pg_mm and ref_start_mm with 8 samples at slow_cold.
+       Scratch runs: pg_v 1.329, 1.055 and 1.370 V, vref error 0.301,
+       1.409 and 0.609 % at tt, slow_cold and fast_hot. vin_ref still
+       moves by -1.8 to +1.2 % on a 0 to 1.4 V ramp of 0.3 V/us (design
+       notes, not fixed to the 0.5 % aimed for).
+   * - G2
+     - The supervisor drew 0.37 to 1.03 uA at 1.0 V against 150 nA.
+     - efficiency and the weak-supply case
+     - Reference at a fifth of its current (twelve natives in stack A);
+       divider of 48 res_xhigh_po units (30 Mohm) and a res_xhigh_po bias
+       of about 6 nA a copy.
+     - supply bench, rows supply_current (tt, slow_cold, at most 150 nA),
+       supply_current_fast (fast_hot, 300 nA) and supply_current_skew (fs,
+       70 C and sf, 0 C, 300 nA): 106.6, 74.9 and 225.5 nA at tt,
+       slow_cold and fast_hot. pg_weak_one_edge at every corner.
+   * - G3
+     - CI took 2032 s.
+     - every landing waits
+     - Static thresholds on a ramp across the window only from a settled
+       start (pg bench static = 1, half the run time); a DC sweep each way
+       jumped between the branches and was rejected. The hysteresis fault
+       aims at the nominal pg_ramp_one_edge. The ring mismatch rows, the
+       series-tank phase at 150 mV and the 100 mV start read 20 us.
+     - .ci/run prints its wall time (see README.md). res_xhigh_po's
+       behavioural model doubles every die-level run (design notes).
+   * - G4
+     - pg_early read 0 us because pg never rose in its runs.
+     - a row that could not fail
+     - With the supervisor within budget the output at 150 mV passes the
+       threshold at tt and fast_hot, so pg_early is read where pg rises.
+     - startup at 150 mV, rows pg_rises_150mv (exactly one edge) and
+       pg_clean_150mv (output after the rise 0.80 V or more) at tt and
+       fast_hot, pg_early. Below the input range, at 145 mV and tt, pg was
+       high for 12.6 us under 0.80 V with 5 pF and 4.3 us with 20 pF (80
+       and 100 us runs, design notes).
+   * - G5
+     - ready saw vref from below only, with 1.8 mV of headroom margin.
+     - the next mismatch draw breaks it
+     - A slope detector holds ready while vdd rises faster than about
+       0.1 V/us, the settle detector holds it while vref is low, and a
+       supply level of about twice vref holds it below 0.69 to 0.80 V.
+     - pg bench, rows ready_settled (30 samples a corner), ready_headroom
+       and ready_headroom_mm (8 samples at slow_cold).
+   * - G6
+     - The documents lagged the design, and model_8pct compared an output
+       still recovering from the pin.
+     - an integrator reads figures no run made
+     - The model bench runs the converter for 30 us. README tables come
+       from the sign-off run they name; the datasheet gives the supply
+       current per corner.
+     - model bench at slow_cold: 0.60 % (2.63 % at 20 us).
+   * - G7
+     - pg stayed high on a collapsed rail.
+     - the rail is reported good while dead
+     - A brown-out path: MPK (gate pgi) charges kill from the pin through a
+       native diode once the comparator reports the rail low, MNS holds
+       kill low while vout is above one threshold, and MNK takes the pin
+       to 0 V. The pad pull-down is LVT.
+     - brownout bench, rows brownout_dead (at most 5 us, both events, every
+       corner) and brownout_recovered.
+   * - G8
+     - The 6 pF pin against the 5 pF output, and no row on a dip.
+     - pg could fall in normal operation
+     - Pull-up kept at 0.85 Mohm from the charge balance (design notes);
+       the falling taps give 0.76 to 0.78 V, set by the comparator at every
+       corner.
+     - pg bench dip = 1, rows pg_dip_one_edge and pg_dip_low at every
+       corner: one edge, pin at 1.11 V or more in the dip (scratch run).

@@ -117,12 +117,12 @@ C {lab_pin.sym} 1480 900 0 0 {name=l234 lab=low}
 C {lab_pin.sym} 1520 930 0 1 {name=l235 lab=vss}
 C {lab_pin.sym} 1520 900 0 1 {name=l236 lab=vss}
 T {Holds the timer down while vdd is below the supply detector's level.} 1550 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MC2 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MC2 L=2 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1980 900 0 0 {name=l78 lab=timer}
 C {lab_pin.sym} 2020 930 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l80 lab=vss}
-T {Timer capacitor, about 50 fF, charged by the biasn copy in about 2.5 us, so that vref is within about 1.5 % of its final value at ss, 0 C when ready rises.} 2050 840 0 0 0.2 0.2 {}
+T {Timer capacitor, about 75 fF, charged by the biasn copy in about 3.7 us, so that vref is within 2 % of its final value at ss, 0 C when the comparator decides in every mismatch sample, while the pin still reaches 0.9 V by 20 us.} 2050 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=timer}

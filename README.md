@@ -53,96 +53,34 @@ the joining routes in spice/core.spice.
 
 ## Results
 
-The power-good path was redesigned after the tables below were made: the
-reference is now skew-tolerant (vref 0.356 V), pgcomp holds the bias string
-and a divider without its speed-up capacitor, and the pg rows are read on a
-static ramp of 0.001 V/us. The tables still give the figures of the
-previous release and have not been rerun with the new reference and pgcomp
-in CI. Scratch runs of the new design (signoff sim on a copy of the
-configuration, nominal, schematic reference and pgcomp, extracted core) gave
-static rising thresholds of 0.860 V (tt), 0.866 V (slow_cold), 0.844 V
-(fast_hot), 0.841 V (fs, 70 C) and 0.874 V (sf, 0 C), every comparator
-decision at 0.867 V or more after the pg bench's step and on ramps from zero
-of 0.01 to 0.3 V/us, ready released 2 mV or more above the comparator's
-headroom level, and at slow_cold and 200 mV pg at 0.762 V at the end of the
-start-up (main_pg, unmet). The mismatch spread of this exact design has not
-been run. signoff/pending lists what is still missed.
+The tables below are the row tables of `signoff run` on each
+configuration, copied into this file by tools/readme_tables.tcl from the
+run that they name. Each row gives the worst figure over the corners,
+inputs and mismatch samples that it covers, where it was found, and the
+least and greatest values. "on the schematic" is signoff's label for every
+run that holds the reference and pgcomp, which are not drawn yet; esro,
+pump and clamp are always extracted from their layouts. signoff/pending
+lists every row that is still missed, with its figure and reason.
 
-The figures come from `make test` (`signoff run` on signoff/copstart.toml,
-signoff/core.toml and signoff/crossings.toml). Each is the worst over the
-corners, inputs and mismatch samples that the row covers, and the run column
-names the bench and the corner that gave it. The margin is the distance to
-the nearer limit as a share of that limit. "extracted core" means esro, pump
-and clamp from their layouts with the reference and pgcomp as schematics.
+### Specification and project rows (signoff/copstart.toml)
 
-### Specification rows
+<!-- table copstart -->
+<!-- end table copstart -->
 
-| row | limit | figure | source | run | margin | status |
-|---|---|---|---|---|---|---|
-| start_150mv: output from 150 mV | 0.45 V or more | 0.659 V | extracted core | startup, slow_cold, 150 mV | 46 % | met |
-| vout_1ua: output at 1 uA from 200 mV | 1.0 V or more | 1.388 V | extracted core | startup, slow_cold, 200 mV | 39 % | met |
-| rise_4us: time to 0.9 V into 5 pF and 1 uA | 4 us or less | 3.554 us | extracted core | startup, slow_cold, 200 mV | 11 % | met |
-| pg_rise: rising threshold, 30 samples a corner | 0.80 to 0.95 V | 0.818 to 0.904 V | schematic | pg, fast_hot (low end) | 2.2 % | met |
-| pg_hyst: hysteresis, 30 samples a corner | 50 mV or more | 130 mV | schematic | pg, fast_hot | 160 % | met |
-| pg_start: output when pg first rises | 0.80 V or more | 1.317 V | extracted core | startup, fast_hot, 200 mV | 65 % | met |
-| pin_60uw: input power at 200 mV and 1 uA | 60 uW or less | 57.25 uW | extracted core | startup, tt, 200 mV | 4.6 % | met |
-| main_tt: output from a 200 mV step | 1.0 V or more | 1.451 V | extracted core | startup, tt, 200 mV | 45 % | met |
-| main_pg: pg at the end of the start-up | 0.9 V or more | 1.050 V | extracted core | startup, slow_cold, 200 mV | 17 % | met |
-| ref_start: reference error when the comparator decides | 2 % or less | 1.549 % | extracted core | startup, fast_hot, 200 mV | 23 % | met |
-| model_8pct: model against transistors | 8 % or less | 1.905 % | model against extracted core | model, slow_cold, 200 mV | 76 % | met |
-| start_100mv (stretch): output from 100 mV | 0.30 V or more | 0.012 V | extracted core | startup, tt, 100 mV | | unmet, gates nothing |
-| pce_5pct (stretch): efficiency at 200 mV and 1 uA | 5 % or more | 2.53 % | extracted core | startup, tt, 200 mV | | unmet, gates nothing |
+### Crossings (signoff/crossings.toml)
 
-Two binding rows have less than 10 % margin:
-- pg_rise. The rising threshold sits at 0.84 to 0.88 V nominal over the
-  corners, and mismatch spreads it by about 25 mV either way, so the
-  150 mV window is well used. The lowest sample is at fast_hot, where the
-  reference is lowest.
-- pin_60uw. The ring devices are sized for rise_4us at slow_cold, which
-  leaves 11 % there. A narrower ring trades one margin for the other (see
-  doc/design_notes.rst, "Input power stays above 54 uW at tt"). At tt the
-  clamp also sinks about 1.5 uA, because the pump, sized for slow_cold,
-  would lift the output to about 2.1 V there, and the reference and pgcomp
-  draw about 0.4 uA.
+<!-- table crossings -->
+<!-- end table crossings -->
 
-### Project rows
+### Drawn blocks (signoff/core.toml)
 
-| row | limit | figure | source | run | status |
-|---|---|---|---|---|---|
-| antiphase: phase g1 to g2 at 150, 200 and 250 mV | 160 to 200 degrees | 182.0 to 183.7 | extracted core | startup, all corners | met |
-| antiphase_slow_start: after a seeded wrong-mode start | 160 to 200 degrees | 180.7 to 183.9 | extracted core | modestart, all corners, three inputs, both seeds | met |
-| antiphase_series_tank: series-loss tank | 160 to 200 degrees | 182.2 to 185.7 | extracted core | startup, fast_hot | met |
-| antiphase_slow_start_series_tank | 160 to 200 degrees | 181.3 to 185.8 | extracted core | modestart, fast_hot | met |
-| ring_mismatch: output from 150 mV, 10 samples | 0.45 V or more | 0.653 V | extracted core | startup, slow_cold | met |
-| ring_mismatch_phase, 10 samples | 160 to 200 degrees | 180.8 to 182.1 | extracted core | startup, slow_cold | met |
-| vmax_1v8: unloaded output at 250 mV | 1.8 V or less | 1.568 V | extracted core | noload, tt | met |
-| pg_one_edge: pg edges in the start-up at 200 mV | exactly 1 | 1 | extracted core | startup, all corners | met |
-| pg_one_edge_150mv: pg edges in 60 us at 150 mV | at most 1 | 0 to 1 | extracted core | startup, all corners | met |
-| pg_early: pg high with the output under 0.80 V | 0 us | 5.36 us | extracted core | startup, fast_hot, 150 mV | pending |
-| pg_ramp_one_edge: pg edges on the slow ramp | exactly 1 | 1 | schematic | pg, all corners | met |
-| pg_weak_one_edge: supply settling above the threshold behind 200 kohm | exactly 1 | 1 | schematic | pg, all corners | met |
-| ready_settled: reference error when ready rises, 30 samples a corner | 2 % or less | 0.51 % | schematic | pg, fast_hot | met |
-| pump_stage: smallest middle pump step at 0.4 V gates | 0.2 V or more | 0.281 V | extracted | pump, slow_cold | met |
-| clamp_leak: clamp current at 1.0 V | 100 nA or less | 57.5 nA | extracted | clamp, fast_hot | met |
-| clamp_leak_cold: clamp current at 1.0 V | 20 nA or less | 0.39 nA | extracted | clamp, slow_cold | met |
-| clamp_onset: 1 uA onset on a rippled ramp | 1.3 V or more | 1.403 V | extracted | clampramp, fast_hot | met |
-| clamp_ripple: clamp current at 1.2 V with ripple | 100 nA or less | 69.6 nA | extracted | clampramp, fast_hot | met |
-| esro_standing (core): standing current of one stage | 190 uA or less | 168.0 uA | extracted | esro, tt | met |
-| antiphase_high_rc (crossings) | 160 to 200 degrees | 180.8 to 186.6 | extracted core | startup, ff 70 C high R and C, both tanks | met |
-| vmax_highest (crossings) | 1.8 V or less | 1.730 V | extracted core | noload, sf 0 C, 250 mV | met |
-| diode_ideality: fitted ideality of the drawn pump diode | 1.0 to 1.2 | 1.0871 to 1.1316 | extracted | model, all corners | met |
-| diode_isat: fitted saturation current of the drawn pump diode | 0.5 to 5000 pA | 1.956 to 744.3 pA | extracted | model, slow_cold and fast_hot | met |
-| clamp_onset_skew (crossings) | 1.3 V or more | 1.260 V | extracted | clampramp, fs 70 C | pending |
-| pg_rise_skew (crossings) | 0.80 to 0.95 V | 0.708 V | schematic | pg, fs 70 C | pending |
+<!-- table core -->
+<!-- end table core -->
 
-esro, pump and clamp have zero DRC errors in Magic's and KLayout's rules and
-match their LVS netlists (signoff/core.toml). signoff/pending lists every
-open item with its reason, and doc/crossings.rst records the crossing runs.
-doc/attempts/ holds the three recorded attempts of each row that stands
-out of reach (pg_early, clamp_onset_skew and pg_rise_skew).
-A start-up run of 20 us with the extracted core takes 31 s of one thread at
-tt and 200 mV, and the 60 us run at 150 mV takes 95 s (the sign-off decks,
-rerun alone with ngspice).
+esro, pump and clamp have zero DRC errors in Magic's and KLayout's rules
+and match their LVS netlists (signoff/core.toml). doc/attempts/ holds the
+three recorded attempts of each row that stands out of reach, and
+doc/crossings.rst records the crossing runs.
 
 ## Planted faults
 
