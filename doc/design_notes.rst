@@ -975,10 +975,11 @@ pg stayed high when the generator dropped to half
    decision and then stalls just above 0.3 V, because kill charges to only
    about 0.39 V (pin minus the LVT diode drop at ss, 0 C) and decays to
    0.28 V, and pgb follows the output to zero. The same event gives 1.4 us
-   at tt and 2.6 us at fs, 70 C. Not fixed at slow_cold. Every gate drive left after a late decision is under about
-   0.45 V at ss, 0 C, so the fix has to be an earlier decision on a falling
-   output (a falling path that does not lag by the divider's 2.5 us) or a
-   kill node held above the pin.
+   at tt and 2.6 us at fs, 70 C. Every gate drive left after a late
+   decision is under about 0.45 V at ss, 0 C, so the fix had to be an
+   earlier decision on a falling output (a falling path that does not lag
+   by the divider's 2.5 us) or a kill node held higher. The entry "The pin
+   stalled near 0.3 V" below takes the second route.
 
 Headroom
    room above vout/2 does not mark the comparator's headroom. On a ramp
@@ -1014,3 +1015,16 @@ ready released into the last 2 % of vref at ss, 0 C
    slow_cold, 200 mV, 8 samples and nominal, signoff sim on the committed
    netlists). The two rows now share the ready delay between them, with
    about 13 % margin on ref_start_mm and 2.4 % on main_pg_mm.
+
+room stayed low in mismatch samples at ss, 0 C
+   With room's sink MNR3 at half a bias unit (W 1 L 4), 8 of 90 samples of
+   the pg bench (seven at slow_cold, one at tt) never raised pg: the
+   comparator turned, but the replica carried less than the sink and room
+   stopped at about 0.47 V with vout at 0.98 V (sign-off run of the merged
+   netlists). At W 1 L 16 every sample switched, but before the bias
+   existed room floated up with vdd, the hold latched pgb low and pg began to
+   rise at vout 0.80 V in the start-up at tt, ahead of ready (make sim on a
+   clean clone). MNR3 is now W 1 L 8: the start-up at 200 mV gives one pg
+   edge at 1.43 V (tt), 1.38 V (slow_cold) and 1.42 V (fast_hot), and all
+   30 samples at slow_cold rise, at 0.838 to 0.917 V (startup and pg
+   benches, nominal and 30 samples).

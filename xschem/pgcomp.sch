@@ -113,12 +113,12 @@ C {lab_pin.sym} 1480 1100 0 0 {name=l63 lab=rdiode}
 C {lab_pin.sym} 1520 1070 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 1520 1100 0 1 {name=l65 lab=vdd}
 T {Copies the replica current. room is high while the replica carries more than about half of its unit.} 1550 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1100 0 0 {name=MNR3 L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1100 0 0 {name=MNR3 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l66 lab=room}
 C {lab_pin.sym} 1980 1100 0 0 {name=l67 lab=biasn}
 C {lab_pin.sym} 2020 1130 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 2020 1100 0 1 {name=l69 lab=vss}
-T {About an eighth of a bias unit, so that room switches once the replica carries a fraction of its unit in every mismatch sample at ss, 0 C.} 2050 1040 0 0 0.2 0.2 {}
+T {About a quarter of a bias unit, so that room switches once the replica carries a fraction of its unit in every mismatch sample at ss, 0 C. A weaker sink let room float up with vdd before the bias existed, and pg rose at 0.80 V in the start-up at tt.} 2050 1040 0 0 0.2 0.2 {}
 T {LOGIC} -40 1230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1320 0 0 {name=MP8 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 1 {name=l70 lab=pgb}
