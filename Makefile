@@ -59,7 +59,7 @@ doc/layout_%.png: build/layout/%.gds tools/generate_layout_picture.py
 # One start-up transient of the whole converter at tt and 200 mV, with the
 # drawn core extracted from its layouts, as the sign-off runs it.
 sim: netlist layout
-	signoff sim signoff/copstart.toml startup --corner tt --at vdd=0.2 --at tank_series=0 \
+	signoff sim signoff/copstart.toml startup --corner tt --at vdd=0.2 --at tank_series=0 --at run_us=0 \
 		--samples 0 --out build/sim
 
 # RECORDS

@@ -56,10 +56,13 @@ xpgcomp vout vref biasn ready pg 0 pgcomp
 cpad pg 0 1p
 creceiver pg 0 5p
 
+* Every source starts at 0 V, so the run starts from zero (uic) and skips
+* the operating point, whose Newton steps can take a res_xhigh_po body to
+* an overflow that ngspice reports as an error.
 .control
 set num_threads=1
 save vout pg vref ready xpgcomp.pgb xpgcomp.above xpgcomp.room xpgcomp.tail xpgcomp.mirror xpgcomp.right
-tran 10n $&stop 0 $&maxstep
+tran 10n $&stop 0 $&maxstep uic
 let pgb = v(xpgcomp.pgb)
 let above = v(xpgcomp.above)
 let room = v(xpgcomp.room)

@@ -1028,3 +1028,20 @@ room stayed low in mismatch samples at ss, 0 C
    edge at 1.43 V (tt), 1.38 V (slow_cold) and 1.42 V (fast_hot), and all
    30 samples at slow_cold rise, at 0.838 to 0.917 V (startup and pg
    benches, nominal and 30 samples).
+
+res_xhigh_po overflowed in the operating point of two samples
+   In two of 30 mismatch samples of the pg bench at fast_hot, the Newton
+   steps of the initial operating point took a divider unit's behavioural
+   body to an overflow ("out of range for ^"), which ngspice reports as an
+   error, so signoff voided the runs (CI run of 061ce88). Every source of
+   the pg and supply benches starts at 0 V, so both now start from zero
+   with uic and skip the operating point.
+
+The hysteresis fault no longer broke an edge count
+   With the tap switches on the wrong polarity of pg, the new divider gives
+   10 to 46 mV of hysteresis rather than a negative one, so pg still gave
+   one edge and pg_ramp_one_edge did not catch it (CI run of 061ce88). The
+   dip case did not catch it either, because the 2 us dip is shorter than
+   the divider's lag. The fault now aims at pg_hyst_skew, a nominal row at
+   fs, 70 C and sf, 0 C (crossings), where the faulted copy reads 0.046 V
+   and 0.006 V against 0.050 V.

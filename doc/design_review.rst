@@ -388,9 +388,12 @@ given. The sign-off figures of every row are in README.md.
      - Static thresholds on a ramp across the window only from a settled
        start (pg bench static = 1, half the run time); a DC sweep each way
        jumped between the branches and was rejected. The hysteresis fault
-       aims at the nominal pg_ramp_one_edge. The ring mismatch rows, the
-       series-tank phase at 150 mV and the 100 mV start read 20 us.
-     - .ci/run prints its wall time (see README.md). res_xhigh_po's
+       aims at pg_hyst_skew, a nominal row at two crossings. The ring
+       mismatch rows, the series-tank phase at 150 mV and the 100 mV start
+       read 20 us.
+     - .ci/run prints its wall time: 1726 s on a clean clone of 061ce88
+       (copstart spec 1206 s, its faults 236 s, crossings 138 s), before
+       the hysteresis fault moved to the crossings. res_xhigh_po's
        behavioural model doubles every die-level run (design notes).
    * - G4
      - pg_early read 0 us because pg never rose in its runs.

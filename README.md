@@ -86,7 +86,7 @@ doc/crossings.rst records the crossing runs.
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_ramp_one_edge (signoff/copstart.toml), on the three nominal pg runs |
+| tests/faults/pg_hyst_polarity.patch | the hysteresis tap switches take the wrong polarity of pg | spec:pg_hyst_skew (signoff/crossings.toml), on the two nominal pg runs at fs, 70 C and sf, 0 C |
 | tests/faults/pump_gate_index.patch | pump capacitor k drawn on gate (k mod 4) + 1, one bus off | LVS of the pump (signoff/core.toml) |
 | tests/faults/pump_pwell_source.patch | every pump diode's p-well strapped to its cathode instead of its anode | spec:diode_ideality (signoff/copstart.toml), through the model's fitted ideality |
 
