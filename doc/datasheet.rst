@@ -107,6 +107,13 @@ low R and C). Each corner is run at every input that a row names.
 Electrical characteristics
 --------------------------
 
+The sign-off figures of the present design, from the clean-clone CI run at
+commit c9b3e16, are the tables under "Results" in README.md. The tables
+below were made before the supervisor was brought within its current
+budget and have not been regenerated; their power-good rows give the
+previous comparator, and the supply current and brown-out figures are in
+"Power-good" further down.
+
 The source column says which netlist gave the figure. "extracted core" is
 the esro, pump and clamp from their layouts (capacitance only) with the
 reference and pgcomp as schematics and the estimated loads of the joining
@@ -309,7 +316,8 @@ These are the sweeps of record/vout_vs_vin.csv and record/vout_vs_load.csv
 of the run, which lasts 60 us at 150 mV and below and 20 us above. At
 175 mV, and at 2 and 4 uA, the output is still rising by a few percent at
 the end of the run, so those figures are lower bounds of the settled
-output.
+output. The sweeps were made with the previous supervisor, which drew
+about 0.4 uA more at tt (see "Typical curves").
 
 .. list-table:: Output (V) at 1 uA (make record-vin)
    :header-rows: 1
@@ -415,6 +423,10 @@ Typical curves
 
 Every curve is drawn by ``make plots`` (tools/plots.tcl) through ngspice's
 gnuplot command, from the record CSVs and the raw files of the record runs.
+The records were made before the supervisor was brought within its current
+budget and have not been rerun with it, so the power-good curves show the
+previous comparator and the output curves a load about 0.4 uA heavier at
+tt. The tables above are from the present design.
 
 .. figure:: plot_startup.png
 
