@@ -1045,3 +1045,13 @@ The hysteresis fault no longer broke an edge count
    the divider's lag. The fault now aims at pg_hyst_skew, a nominal row at
    fs, 70 C and sf, 0 C (crossings), where the faulted copy reads 0.046 V
    and 0.006 V against 0.050 V.
+
+The hold latch powers up set on a fast rise (not fixed)
+   On the pg bench's dip case vout rises to 1.4 V in 2 us through 10 kohm.
+   At tt pgb never rose: above and room floated high before the bias
+   existed, pgi came up high with them, MN19 held the pull-down stack on in
+   place of ready, and pg began to rise at vout 1.0 V at 1.5 us, before
+   ready (5 us) and before any decision (CI run of c9b3e16). The slower
+   rises of the start-up and the pg bench's ramps were clean. A hold fed
+   from the pin rather than from pgi, so that it cannot be set before pg has
+   risen once, is the next step. The dip rows are listed in signoff/pending.

@@ -437,4 +437,7 @@ given. The sign-off figures of every row are in README.md.
        the falling taps give 0.76 to 0.78 V, set by the comparator at every
        corner.
      - pg bench dip = 1, rows pg_dip_one_edge and pg_dip_low at every
-       corner: one edge, pin at 1.11 V or more in the dip (scratch run).
+       corner: one edge and the pin at 1.11 V or more in the dip at
+       slow_cold and fast_hot (CI run of c9b3e16). At tt the run has no
+       value, because on the dip case's fast power-up pg rises before
+       ready (design notes, listed in signoff/pending).
