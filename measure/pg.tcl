@@ -43,10 +43,10 @@ proc ready_time {} {
     wave::first_crossing $time $margin 0 rise $powered
 }
 
-# The comparator's output is valid while its replica branch (room) carries
-# more than half of its unit current, which it shows by room above half of
-# vout. Its headroom level is the vout from which that holds up to the
-# decision.
+# The comparator's replica branch drives room high once it outruns room's
+# sink, which is taken as the sign that the comparator has headroom (room
+# above half of vout). This is a proxy, not the input pair's own headroom.
+# The headroom level is the vout from which it holds up to the decision.
 proc headroom_time {} {
     global time vout pgb room
     set decided [wave::decision $time $pgb $vout [rise_time]]
