@@ -1046,12 +1046,17 @@ The hysteresis fault no longer broke an edge count
    fs, 70 C and sf, 0 C (crossings), where the faulted copy reads 0.046 V
    and 0.006 V against 0.050 V.
 
-The hold latch powers up set on a fast rise (not fixed)
+The hold latch powered up set on a fast rise
    On the pg bench's dip case vout rises to 1.4 V in 2 us through 10 kohm.
    At tt pgb never rose: above and room floated high before the bias
    existed, pgi came up high with them, MN19 held the pull-down stack on in
    place of ready, and pg began to rise at vout 1.0 V at 1.5 us, before
    ready (5 us) and before any decision (CI run of c9b3e16). The slower
-   rises of the start-up and the pg bench's ramps were clean. A hold fed
-   from the pin rather than from pgi, so that it cannot be set before pg has
-   risen once, is the next step. The dip rows are listed in signoff/pending.
+   rises of the start-up and the pg bench's ramps were clean. Fix: the hold
+   (MP19 and MN19) is gated by the pg pin instead of pgi. The pin starts at
+   zero behind its 6 pF, so at power-up MP19 is on, pgb is pulled up through
+   MP9 while ready is low, and the hold can only act once pg has risen.
+   Scratch runs of the committed netlists (signoff sim, pg bench, dip = 1):
+   one edge at tt, slow_cold and fast_hot, the pin at 1.188, 1.213 and
+   1.109 V in the dip. The start-up at tt (200 and 150 mV) and the
+   brown-out bench at tt gave the figures they gave before.

@@ -438,6 +438,8 @@ given. The sign-off figures of every row are in README.md.
        corner.
      - pg bench dip = 1, rows pg_dip_one_edge and pg_dip_low at every
        corner: one edge and the pin at 1.11 V or more in the dip at
-       slow_cold and fast_hot (CI run of c9b3e16). At tt the run has no
-       value, because on the dip case's fast power-up pg rises before
-       ready (design notes, listed in signoff/pending).
+       slow_cold and fast_hot (CI run of c9b3e16). At tt that run had no
+       value, because the hold latch powered up set on the dip case's fast
+       rise; with the hold gated by the pin, scratch runs of the dip case
+       give one edge and the pin at 1.19, 1.21 and 1.11 V at tt, slow_cold
+       and fast_hot (design notes).

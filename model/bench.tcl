@@ -1,6 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 
+# With the argument "diode" the bench fits the pump diode, prints its two
+# figures and stops, so that a fault in the pump's layout is judged without
+# the converter's transient.
+if {$argv ni {{} diode}} {
+    puts stderr "usage: tclsh model/bench.tcl ?diode?"
+    exit 2
+}
+
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -99,6 +107,11 @@ write diode.raw vd id
 .endc
 }]
 set diode [step {fit::diode [file join $run diode.raw] 0.05 0.20 $temperature}]
+if {$argv eq "diode"} {
+    puts [format "isat_pa = %.4g" [expr {[dict get $diode isat] * 1e12}]]
+    puts [format "n_ideal = %.4f" [dict get $diode n]]
+    exit 0
+}
 
 # RING DEVICE
 # Every gate and drain at vin as before the ring starts. A 5 mV step of the

@@ -125,7 +125,7 @@ C {lab_pin.sym} 20 1350 0 1 {name=l70 lab=pgb}
 C {lab_pin.sym} -20 1320 0 0 {name=l71 lab=above}
 C {lab_pin.sym} 20 1290 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 20 1320 0 1 {name=l73 lab=vdd}
-T {Gate for pgb, NOT(above AND room AND (ready OR pgi)). ready is needed to raise pg but not to hold it. PMOS at L 1 to limit leakage at fs and 70 C.} 50 1260 0 0 0.2 0.2 {}
+T {Gate for pgb, NOT(above AND room AND (ready OR pg)). ready is needed to raise pg but not to hold it. PMOS at L 1 to limit leakage at fs and 70 C.} 50 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1320 0 0 {name=MP13 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1350 0 1 {name=l74 lab=pgb}
 C {lab_pin.sym} 480 1320 0 0 {name=l75 lab=room}
@@ -140,10 +140,10 @@ C {lab_pin.sym} 1020 1320 0 1 {name=l81 lab=vdd}
 T {Gate for pgb.} 1050 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1320 0 0 {name=MP19 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1350 0 1 {name=l82 lab=held}
-C {lab_pin.sym} 1480 1320 0 0 {name=l83 lab=pgi}
+C {lab_pin.sym} 1480 1320 0 0 {name=l83 lab=pg}
 C {lab_pin.sym} 1520 1290 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 1520 1320 0 1 {name=l85 lab=vdd}
-T {Gate for pgb.} 1550 1260 0 0 0.2 0.2 {}
+T {Hold, gated by the pg pin. The pin starts at zero behind its load, so at power-up this path pulls pgb up while ready is low, and the hold cannot act before pg has risen once.} 1550 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1320 0 0 {name=MN8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1290 0 1 {name=l86 lab=pgb}
 C {lab_pin.sym} 1980 1320 0 0 {name=l87 lab=above}
@@ -164,22 +164,22 @@ C {lab_pin.sym} 520 1540 0 1 {name=l97 lab=vss}
 T {Gate for pgb.} 550 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1540 0 0 {name=MN19 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1510 0 1 {name=l98 lab=stack2}
-C {lab_pin.sym} 980 1540 0 0 {name=l99 lab=pgi}
+C {lab_pin.sym} 980 1540 0 0 {name=l99 lab=pg}
 C {lab_pin.sym} 1020 1570 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 1020 1540 0 1 {name=l101 lab=vss}
-T {Gate for pgb.} 1050 1480 0 0 0.2 0.2 {}
+T {Hold, gated by the pg pin, beside ready.} 1050 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1540 0 0 {name=MP10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l102 lab=pgi}
 C {lab_pin.sym} 1480 1540 0 0 {name=l103 lab=pgb}
 C {lab_pin.sym} 1520 1510 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 1520 1540 0 1 {name=l105 lab=vdd}
-T {Inverter for the tap select and the hold.} 1550 1480 0 0 0.2 0.2 {}
+T {Inverter for the tap select and the brown-out sense.} 1550 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1540 0 0 {name=MN10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1510 0 1 {name=l106 lab=pgi}
 C {lab_pin.sym} 1980 1540 0 0 {name=l107 lab=pgb}
 C {lab_pin.sym} 2020 1570 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 2020 1540 0 1 {name=l109 lab=vss}
-T {Inverter for the tap select and the hold.} 2050 1480 0 0 0.2 0.2 {}
+T {Inverter for the tap select and the brown-out sense.} 2050 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MNKR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l110 lab=pgi}
 C {lab_pin.sym} -20 1760 0 0 {name=l111 lab=kill}
