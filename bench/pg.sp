@@ -49,8 +49,8 @@ vload vout load 0
 bload load 0 i = {weak} * 1u * tanh(max(v(load), 0) / 25m)
 
 * DEVICES
-xreference vout vref biasn ready 0 reference
-xpgcomp vout vref biasn ready pg 0 pgcomp
+xreference vout vref biasn ready 0 noroom reference
+xpgcomp vout vref biasn ready pg 0 noroom pgcomp
 
 * PAD AND RECEIVER
 cpad pg 0 1p

@@ -15,8 +15,8 @@ vsense sense vout 0
 cout vout 0 5p
 
 * DEVICES
-xreference vout vref biasn ready 0 reference
-xpgcomp vout vref biasn ready pg 0 pgcomp
+xreference vout vref biasn ready 0 noroom reference
+xpgcomp vout vref biasn ready pg 0 noroom pgcomp
 
 * PAD AND RECEIVER
 cpad pg 0 1p

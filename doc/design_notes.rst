@@ -1060,3 +1060,45 @@ The hold latch powered up set on a fast rise
    one edge at tt, slow_cold and fast_hot, the pin at 1.188, 1.213 and
    1.109 V in the dip. The start-up at tt (200 and 150 mV) and the
    brown-out bench at tt gave the figures they gave before.
+
+ready released below the comparator's headroom level
+   ready_headroom and ready_headroom_mm compare the output level at which
+   ready releases with the level from which the comparator's replica (room)
+   stays above half of vout up to the decision. Two causes were measured
+   (signoff sim, pg bench, committed netlists before the fix):
+
+   - On the static ramp with mismatch at slow_cold, ready's supply level
+     (about twice vref) and room's level (the replica against a quarter
+     bias unit) spread independently: -0.043 V in sample 1, 5 of 30
+     samples under zero.
+   - On the 0.3 V/us ramp from zero, room fell for about 1.5 us while the
+     bias started (the sink MNR3 follows biasn at once, the replica's
+     PMOS mirror lags), although the input pair's tail stayed near 0.09 V.
+     room came back near the top, where vout is flat, and ready released
+     about 2.3 us later, but by then the pin's pull-up, which starts as
+     ready passes MN9's threshold, had pulled vout down by a few mV behind
+     the bench's 100 kohm: -0.0022 V at tt and -0.0010 V at slow_cold.
+
+   Three changes were run on copies of the pg bench's decks (ngspice with
+   signoff's start-up file, same seeds; a sample's draw changes with the
+   device count, so the 8 samples are compared as a set):
+
+   1. noroom: pgcomp raises noroom while room is low (MPN against one
+      bias unit MNN), and the reference's MN14 holds ready's timer with
+      it, so ready follows room by the timer's delay. Static, slow_cold,
+      8 samples: +0.0017 to +0.099 V. Ramp 0.3 V/us: +0.806 V at tt,
+      -0.0019 V at slow_cold, where room's dip still ended at the top.
+   2. A 50 fF MOS capacitor from vdd to room (MC4), which carries room
+      across the dip. Ramps: +0.969 V (tt) and +0.978 V (slow_cold).
+      Static, slow_cold: two of 8 samples under zero (-0.0625 and
+      -0.0154 V), since the two levels still spread apart.
+   3. Both. Static, slow_cold: +0.0017 to +0.0855 V over 8 samples; ramps
+      +0.969 V (tt) and +0.980 V (slow_cold). The start-up at 200 mV and
+      slow_cold over the same 8 sample seeds (decks of the CI run of
+      c9b3e16 with the pin-gated hold) gave pg 0.931 to 1.078 V at 20 us
+      against 0.928 to 1.078 V without the change, and vref within 1.84 %
+      (1.70 % without) when pg rose.
+
+   Both changes are in the design. On a static ramp ready now leads the
+   level only by the timer's delay times the ramp's rate (about 4 mV at
+   0.001 V/us); ready cannot release before room.

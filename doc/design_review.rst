@@ -409,10 +409,14 @@ given. The sign-off figures of every row are in README.md.
      - ready saw vref from below only, with 1.8 mV of headroom margin.
      - the next mismatch draw breaks it
      - A slope detector holds ready while vdd rises faster than about
-       0.1 V/us, the settle detector holds it while vref is low, and a
-       supply level of about twice vref holds it below 0.69 to 0.80 V.
+       0.1 V/us, the settle detector holds it while vref is low, a supply
+       level of about twice vref holds it below 0.69 to 0.80 V, and
+       pgcomp's noroom holds it while the comparator's headroom replica
+       reports no room, with a 50 fF capacitor that carries room across
+       the bias's start (design notes, three changes run).
      - pg bench, rows ready_settled (30 samples a corner), ready_headroom
-       and ready_headroom_mm (8 samples at slow_cold).
+       (every corner, step and ramps of 0.01, 0.05 and 0.3 V/us) and
+       ready_headroom_mm (8 samples at slow_cold).
    * - G6
      - The documents lagged the design, and model_8pct compared an output
        still recovering from the pin.

@@ -160,8 +160,8 @@ set clampTable [supply_curve clamp {xclamp vout 0 clamp} "clamp current against 
 
 # The reference and the comparator with the pg pad's load.
 set loadsTable [supply_curve loads {
-xreference vout vref biasn ready 0 reference
-xpgcomp vout vref biasn ready pg 0 pgcomp
+xreference vout vref biasn ready 0 noroom reference
+xpgcomp vout vref biasn ready pg 0 noroom pgcomp
 cpg pg 0 6p
 } "reference and comparator supply current against vout"]
 

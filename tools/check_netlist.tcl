@@ -6,8 +6,8 @@ set ports {
     esro      {vin d1 d2 d3 d4 g1 g2 g3 g4 vss}
     pump      {vin g1 g2 g3 g4 vout vss}
     clamp     {vout vss}
-    reference {vdd vref biasn ready vss}
-    pgcomp    {vdd vin_ref biasn ready pg vss}
+    reference {vdd vref biasn ready vss noroom}
+    pgcomp    {vdd vin_ref biasn ready pg vss noroom}
 }
 
 if {![file exists $path]} {

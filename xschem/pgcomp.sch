@@ -10,6 +10,7 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=pg}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=noroom}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R[47:0] W=0.35 L=84.7 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd,tap[47:1]}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tap[47:1],vss}
@@ -224,3 +225,21 @@ C {lab_pin.sym} 1480 2200 0 0 {name=l135 lab=kill}
 C {lab_pin.sym} 1520 2230 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1520 2200 0 1 {name=l137 lab=vss}
 T {Brown-out pull-down on the pin, W 32 because kill reaches only about 0.4 V at ss, 0 C when the pin is near 0.9 V.} 1550 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1760 0 0 {name=MPN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 1730 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 480 1760 0 0 {name=l139 lab=room}
+C {lab_pin.sym} 520 1790 0 1 {name=l140 lab=noroom}
+C {lab_pin.sym} 520 1760 0 1 {name=l141 lab=vdd}
+T {Raises noroom while room is low, which holds ready's timer in the reference. L 1 as the logic.} 550 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1760 0 0 {name=MNN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1730 0 1 {name=l142 lab=noroom}
+C {lab_pin.sym} 980 1760 0 0 {name=l143 lab=biasn}
+C {lab_pin.sym} 1020 1790 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1020 1760 0 1 {name=l145 lab=vss}
+T {One bias unit against MPN: noroom draws a unit only while room is low, and nothing once room is high.} 1050 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1760 0 0 {name=MC4 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1730 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1480 1760 0 0 {name=l147 lab=room}
+C {lab_pin.sym} 1520 1790 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 1520 1760 0 1 {name=l149 lab=vdd}
+T {Room capacitor, about 50 fF from vdd. While the bias starts, the sink MNR3 follows biasn faster than the replica's PMOS mirror, and room dipped for about 1.5 us although the input pair's tail held; the capacitor carries room across that dip.} 1550 1700 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=vref}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=biasn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=ready}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=noroom}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MA[11:0] L=0.9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd,a[1:11]}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vref}
@@ -172,3 +173,9 @@ C {lab_pin.sym} 1480 1500 0 0 {name=l226 lab=settle}
 C {lab_pin.sym} 1520 1530 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1520 1500 0 1 {name=l228 lab=vss}
 T {Clamps settle at one regular-Vt VGS, so the two stack B currents swing it only about 0.2 V.} 1550 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MN14 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l237 lab=timer}
+C {lab_pin.sym} 1980 1500 0 0 {name=l238 lab=noroom}
+C {lab_pin.sym} 2020 1530 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=l240 lab=vss}
+T {Holds the timer down while pgcomp's headroom replica reports no room (noroom), so ready follows the comparator's headroom by the timer's delay. Sized as MN9.} 2050 1440 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ below the thin-oxide limit.
         +---------------------------------------> 9 x nfet_01v8_lvt diodes --> vout --> load
                                                                                 |
                                               clamp <---------------------------+
-                                              reference (vref, ready; biasn in) <--+ supply
+                                              reference (vref, ready; biasn, noroom in) <--+ supply
                                               pgcomp (divider, comparator) <----+--> pg
 ```
 
@@ -35,8 +35,8 @@ below the thin-oxide limit.
 | esro | xschem/esro.sch | layout/esro.tcl | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | pump | xschem/pump.sch | layout/pump.tcl | vin g1 g2 g3 g4 vout vss |
 | clamp | xschem/clamp.sch | layout/clamp.tcl | vout vss |
-| reference | xschem/reference.sch | | vdd vref biasn ready vss |
-| pgcomp | xschem/pgcomp.sch | | vdd vin_ref biasn ready pg vss |
+| reference | xschem/reference.sch | | vdd vref biasn ready vss noroom |
+| pgcomp | xschem/pgcomp.sch | | vdd vin_ref biasn ready pg vss noroom |
 | core | spice/core.spice | | vin vout d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | copstart (die) | spice/copstart.spice | | vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 vss |
 | tank (off chip) | spice/tank.spice | | vin d1 d2 d3 d4 g1 g2 g3 g4 vss |
@@ -182,6 +182,7 @@ script in measure/ reads it and prints the figures.
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
 | esro | every gate and drain held at the input | stage_ua |
 | model | command bench (model/bench.tcl), described below | vout_err_pct, vout_model_v, vout_transistor_v, isat_pa, n_ideal, va_gate_v, f_core_mhz, f_model_mhz, oscillating, divide, c_pump_pf, c_gate_pf, gm_us, gmd_us, i_clamp_model_ua, i_loads_model_ua |
+| diode | command bench (model/bench.tcl diode): the model bench's pump diode sweep and fit alone, so that the diode rows and their fault do not rerun the converter | isat_pa, n_ideal |
 
 ## Real-number model
 
