@@ -2,7 +2,10 @@
 # table.md) into a document, with a line that names the run. In a Markdown
 # file the table goes between <!-- table NAME --> and <!-- end table NAME -->
 # as it is; in a reStructuredText file it goes between the comments
-# ".. table NAME" and ".. end table NAME" as a list-table.
+# ".. table NAME" and ".. end table NAME" as a list-table. Two names are
+# tables of figures rather than rows, from the same run of
+# signoff/copstart.toml: "model", the model bench's command.log at each
+# corner, and "supply", the supply bench's post.log at each corner.
 # Usage: tclsh tools/doc_tables.tcl RUN FILE NAME ...
 
 proc fail {message} {
@@ -19,6 +22,9 @@ proc cells {line} {
 # A Markdown row table as an RST list-table whose first row is the header.
 proc list_table {table title} {
     set lines [split $table \n]
+    if {![string match "|*" [lindex $lines 0]]} {
+        fail "not a table: [lindex $lines 0]"
+    }
     set header [cells [lindex $lines 0]]
     set body ".. list-table:: $title\n   :header-rows: 1\n"
     foreach line [concat [list [lindex $lines 0]] [lrange $lines 2 end]] {
@@ -33,6 +39,65 @@ proc list_table {table title} {
         }
     }
     return "$body\n"
+}
+
+set corners {tt slow_cold fast_hot}
+
+# The "name = value" lines of a bench's log.
+proc figures {path} {
+    if {[catch {open $path} handle]} {
+        fail "no figures at $path"
+    }
+    set result [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set result $name $value
+        }
+    }
+    close $handle
+    return $result
+}
+
+proc figure {values name path} {
+    if {![dict exists $values $name]} {
+        fail "$name not in $path"
+    }
+    dict get $values $name
+}
+
+# A Markdown table from a header and rows of cells.
+proc markdown {header rows} {
+    set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    join $lines \n
+}
+
+proc model_table {} {
+    global corners
+    set rows {}
+    foreach corner $corners {
+        set path [file join build signoff copstart spec model ${corner}_vdd_0.2 command.log]
+        set v [figures $path]
+        lappend rows [list $corner \
+            "[figure $v vout_transistor_v $path] V" "[figure $v vout_model_v $path] V" \
+            "[figure $v vout_err_pct $path] %" "[figure $v isat_pa $path] pA" [figure $v n_ideal $path] \
+            "[figure $v va_gate_v $path] V" "[figure $v f_core_mhz $path] MHz" "[figure $v f_model_mhz $path] MHz"]
+    }
+    markdown {corner transistors model vout_err_pct Isat n "gate amplitude" "f core" "f model (2.18)"} $rows
+}
+
+proc supply_table {} {
+    global corners
+    set limits {tt 150 slow_cold 150 fast_hot 300}
+    set rows {}
+    foreach corner $corners {
+        set path [file join build signoff copstart spec supply $corner post.log]
+        set v [figures $path]
+        lappend rows [list $corner "[figure $v supply_na $path] nA" "[dict get $limits $corner] nA" [figure $v pg_high $path]]
+    }
+    markdown {corner current limit "pg high"} $rows
 }
 
 set run [lindex $argv 0]
@@ -50,19 +115,30 @@ set text [read $handle]
 close $handle
 
 foreach name $names {
-    set path [file join build signoff $name spec table.md]
-    if {[catch {open $path} handle]} {
-        fail "no table at $path"
-    }
-    set table [string trim [read $handle]]
-    close $handle
-    if {![string match "| Row |*" $table]} {
-        fail "$path is not a row table"
+    if {$name eq "model"} {
+        set path "the model bench's command.log at each corner in build/signoff/copstart/spec/model"
+        set table [model_table]
+        set title "Model bench at 200 mV"
+    } elseif {$name eq "supply"} {
+        set path "the supply bench's post.log at each corner in build/signoff/copstart/spec/supply"
+        set table [supply_table]
+        set title "Supervisor supply current at vout = 1.0 V (reference and pgcomp, pg high)"
+    } else {
+        set path [file join build signoff $name spec table.md]
+        if {[catch {open $path} handle]} {
+            fail "no table at $path"
+        }
+        set table [string trim [read $handle]]
+        close $handle
+        if {![string match "| Row |*" $table]} {
+            fail "$path is not a row table"
+        }
+        set title "Rows of signoff/$name.toml"
     }
     if {$rst} {
         set begin ".. table $name"
         set end ".. end table $name"
-        set table [list_table $table "Rows of signoff/$name.toml"]
+        set table [list_table $table $title]
     } else {
         set begin "<!-- table $name -->"
         set end "<!-- end table $name -->"
