@@ -1102,3 +1102,12 @@ ready released below the comparator's headroom level
    Both changes are in the design. On a static ramp ready now leads the
    level only by the timer's delay times the ramp's rate (about 4 mV at
    0.001 V/us); ready cannot release before room.
+
+The diode fault reran the converter
+   The fault that straps the pump diodes' p-well to the cathode fails
+   diode_ideality, a figure of the model bench, so signoff reran the whole
+   model bench for it: the 30 us converter transient at three corners,
+   222 s after the spec had finished (CI run of c9b3e16, 1798 s in all).
+   The diode's sweep and fit now also run alone as the bench diode
+   (model/bench.tcl diode), which the two diode rows read; the model bench
+   still fits the same sweep for its own parameters.

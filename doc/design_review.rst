@@ -390,7 +390,9 @@ given. The sign-off figures of every row are in README.md.
        jumped between the branches and was rejected. The hysteresis fault
        aims at pg_hyst_skew, a nominal row at two crossings. The ring
        mismatch rows, the series-tank phase at 150 mV and the 100 mV start
-       read 20 us.
+       read 20 us. The pump diode's fit runs as its own short bench
+       (diode), so its fault no longer reruns the model bench's converter
+       transients (222 s in the CI run of c9b3e16).
      - .ci/run prints its wall time: 1726 s on a clean clone of 061ce88
        (copstart spec 1206 s, its faults 236 s, crossings 138 s), before
        the hysteresis fault moved to the crossings. res_xhigh_po's
