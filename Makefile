@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 MODEL_SOURCES := model/copstart_math.sv model/esro.sv model/dickson.sv model/clamp.sv \
 	model/loads.sv model/copstart_model.sv
 
-.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model record-srf plots
+.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model record-srf plots plot-pg
 
 all: netlist
 
@@ -104,13 +104,13 @@ build/record/srf.log: bench/startup.sp $(RECORD_INPUTS)
 # static rate is slow enough.
 build/record/pg.log: bench/pg.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
-	$(SIGNOFF_SIM) pg --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) --at weak=0 --at ramp=0 \
+	$(SIGNOFF_SIM) pg --corner $(RECORD_CORNERS) --samples $(RECORD_SAMPLES) --at weak=0 --at ramp=0 --at dip=0 \
 		--at rate=$(RECORD_PG_RATES) -j $(RECORD_JOBS) --out build/record/pg > $@.part 2>&1 || true
 	@mv $@.part $@
 
 build/record/pg_skew.log: bench/pg.sp $(RECORD_INPUTS) signoff/crossings.toml
 	@mkdir -p $(@D)
-	signoff sim signoff/crossings.toml pg --corner $(RECORD_SKEW_CORNERS) --samples 0 --at weak=0 --at ramp=0 \
+	signoff sim signoff/crossings.toml pg --corner $(RECORD_SKEW_CORNERS) --samples 0 --at weak=0 --at ramp=0 --at dip=0 \
 		--at rate=$(RECORD_PG_RATES) -j $(RECORD_JOBS) --out build/record/pg_skew > $@.part 2>&1 || true
 	@mv $@.part $@
 
@@ -145,6 +145,11 @@ record-pg: build/record/pg.log build/record/pg_skew.log
 plots: record
 	@command -v gnuplot > /dev/null || apt-get install -y -qq gnuplot-nox > /dev/null
 	tclsh tools/plots.tcl
+
+# The thresholds' plot alone, from record/pg_thresholds.csv.
+plot-pg: record-pg
+	@command -v gnuplot > /dev/null || apt-get install -y -qq gnuplot-nox > /dev/null
+	tclsh tools/plots.tcl pg
 
 # TESTS
 test-measure:

@@ -5,7 +5,9 @@
 # ".. table NAME" and ".. end table NAME" as a list-table. Two names are
 # tables of figures rather than rows, from the same run of
 # signoff/copstart.toml: "model", the model bench's command.log at each
-# corner, and "supply", the supply bench's post.log at each corner.
+# corner, and "supply", the supply bench's post.log at each corner. The name
+# "thresholds" summarises record/pg_thresholds.csv (make record-pg), whose
+# first line names its runs.
 # Usage: tclsh tools/doc_tables.tcl RUN FILE NAME ...
 
 proc fail {message} {
@@ -100,6 +102,68 @@ proc supply_table {} {
     markdown {corner current limit "pg high"} $rows
 }
 
+# Per corner: the thresholds of the 30 samples and the nominal run at the
+# static rate, and the largest change of each between the two rates.
+proc thresholds_table {} {
+    global corners
+    set path [file join record pg_thresholds.csv]
+    if {[catch {open $path} handle]} {
+        fail "no record at $path"
+    }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [split [lindex $lines 1] ,]
+    foreach name {corner rate_v_per_us sample status rise_v fall_v hyst_v} {
+        set column($name) [lsearch -exact $header $name]
+        if {$column($name) < 0} {
+            fail "$path has no column $name"
+        }
+    }
+    set values [dict create]
+    foreach line [lrange $lines 2 end] {
+        set cells [split $line ,]
+        set corner [lindex $cells $column(corner)]
+        set rate [lindex $cells $column(rate_v_per_us)]
+        set sample [lindex $cells $column(sample)]
+        if {[lindex $cells $column(status)] ne "ok"} {
+            fail "$path: $corner $rate $sample has status [lindex $cells $column(status)]"
+        }
+        foreach name {rise_v fall_v hyst_v} {
+            dict set values $corner $rate $sample $name [lindex $cells $column($name)]
+        }
+    }
+    set rates [lsort -real -decreasing [dict keys [dict get $values [lindex $corners 0]]]]
+    if {[llength $rates] != 2} {
+        fail "$path holds [llength $rates] rates, not two"
+    }
+    lassign $rates static half
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach name {rise_v fall_v hyst_v} {
+            set list {}
+            set change 0
+            dict for {sample figures} [dict get $values $corner $static] {
+                set value [dict get $figures $name]
+                lappend list $value
+                if {![dict exists $values $corner $half $sample $name]} {
+                    fail "$path: no run of $corner sample $sample at $half V/us"
+                }
+                set other [dict get $values $corner $half $sample $name]
+                set change [expr {max($change, abs($value - $other))}]
+            }
+            set list [lsort -real $list]
+            lappend row "[lindex $list 0] to [lindex $list end]"
+            if {$name ne "hyst_v"} {
+                lappend row [format %.1f [expr {$change * 1e3}]]
+            }
+        }
+        lappend rows $row
+    }
+    markdown [list corner "rising (V)" "change at $half V/us (mV)" "falling (V)" \
+        "change at $half V/us (mV)" "hysteresis (V)"] $rows
+}
+
 set run [lindex $argv 0]
 set document [lindex $argv 1]
 set names [lrange $argv 2 end]
@@ -119,6 +183,10 @@ foreach name $names {
         set path "the model bench's command.log at each corner in build/signoff/copstart/spec/model"
         set table [model_table]
         set title "Model bench at 200 mV"
+    } elseif {$name eq "thresholds"} {
+        set path "record/pg_thresholds.csv"
+        set table [thresholds_table]
+        set title "Power-good thresholds over 30 mismatch samples and the nominal run, at the static rate (make record-pg)"
     } elseif {$name eq "supply"} {
         set path "the supply bench's post.log at each corner in build/signoff/copstart/spec/supply"
         set table [supply_table]

@@ -255,6 +255,7 @@ make pictures  # doc/layout_CELL.png from the layouts
 make model-test # the model's self-checking testbench in Icarus
 make record    # sweeps of output, input power, pg thresholds and the model into record/
 make plots     # doc/plot_*.png for the datasheet, from the records
+make plot-pg   # the pg thresholds' record and doc/plot_pg.png alone
 ```
 
 `make test-measure` runs only the tcltest suites of the measurement scripts
@@ -272,10 +273,12 @@ and doc/ were made before the supervisor was brought within its current
 budget and have not been rerun since. The start-up with the present
 supervisor draws about 0.4 uA less from vout at tt, so the output curves at
 1 uA and low input sit somewhat higher than recorded.
-`tclsh tools/doc_tables.tcl RUN FILE copstart crossings core` copies the
-row tables of a `signoff run` (build/signoff/NAME/spec/table.md) into
-FILE, README.md under "Results" and doc/datasheet.rst under "Electrical
-characteristics".
+`tclsh tools/doc_tables.tcl RUN FILE NAME ...` copies the row tables of
+a `signoff run` (build/signoff/NAME/spec/table.md, for copstart, crossings
+and core) into FILE, README.md under "Results" and doc/datasheet.rst under
+"Electrical characteristics"; the names model and supply give the model
+bench's and the supply bench's figures at each corner from the same run,
+and thresholds summarises record/pg_thresholds.csv.
 `make netlist` writes the simulation netlists to build/xschem/ and the LVS
 netlists (without the estimated loads) to build/lvs/. Netlists, GDS and
 extraction output are never committed. `bash .ci/run` installs what the
