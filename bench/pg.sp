@@ -5,11 +5,14 @@ pg bench: reference and pgcomp on a slow vout ramp
 * ramps up to 1.05 V at rate (V/us), holds, and ramps down to 0.5 V. The
 * default rate is slow enough that the thresholds are static.
 * static = 1 (the default): as ramp = 0, but vout holds 0.7 V for settle so
-* that the reference settles, then crosses the threshold window only, up to
-* 1.0 V and down to 0.6 V at rate, with time steps of up to 100 ns. It gave
-* the thresholds of the full ramp (static = 0) within 1.5 mV at tt,
-* slow_cold and fast_hot in half the run time. A DC sweep each way gives none, because its points
-* in the window jump between the two branches.
+* that the reference settles, then crosses the threshold window only: up at
+* four times rate to 0.79 V, at rate to 0.97 V, down at four times rate to
+* 0.84 V and at rate to 0.68 V, with time steps of up to 100 ns. The fast
+* legs end at least 27 mV short of every threshold seen, more than five of
+* the comparator's 10 us lags at rate. Halving rate moves each threshold
+* by the change that record/pg_thresholds.csv gives (make record-pg). A DC
+* sweep each way gives no thresholds, because its points in the window jump
+* between the two branches.
 * ramp > 0: vout ramps from zero at ramp (V/us) to 1.05 V and holds, as in
 * a start-up.
 * weak = 1: vout settles near 0.93 V behind 200 kohm with a 1 uA load, a
@@ -21,13 +24,15 @@ pg bench: reference and pgcomp on a slow vout ramp
 .param ramp = 0
 .param dip = 0
 .param static = 1
-.param rate = 0.001
+.param rate = 0.0005
 .param slope = {rate * 1e6}
 .param tup = {0.3u + 0.35 / slope}
 .param tdown = {tup + 5u + 0.55 / slope}
 .param settle = 30u
-.param wup = {settle + 0.3 / slope}
-.param wdown = {wup + 5u + 0.4 / slope}
+.param wlow = {settle + 0.09 / (4 * slope)}
+.param wup = {wlow + 0.18 / slope}
+.param whigh = {wup + 5u + 0.13 / (4 * slope)}
+.param wdown = {whigh + 0.16 / slope}
 .param trise = {ramp > 0 ? 1.05 / (ramp * 1e6) : 1u}
 .param tdip = 40u
 .param stop = {weak > 0.5 ? 60u : dip > 0.5 ? tdip + 28u : ramp > 0 ? trise + 30u : static > 0.5 ? wdown + 1u : tdown + 1u}
@@ -37,7 +42,8 @@ pg bench: reference and pgcomp on a slow vout ramp
 
 * STIMULUS
 vslow slow 0 pwl(0 0 0.3u 0.7 {tup} 1.05 {tup + 5u} 1.05 {tdown} 0.5)
-vwindow window 0 pwl(0 0 0.3u 0.7 {settle} 0.7 {wup} 1.0 {wup + 5u} 1.0 {wdown} 0.6)
+vwindow window 0 pwl(0 0 0.3u 0.7 {settle} 0.7 {wlow} 0.79 {wup} 0.97 {wup + 5u} 0.97 {whigh} 0.84
++ {wdown} 0.68)
 vfast fast 0 pwl(0 0 {trise} 1.05)
 vstep step 0 pwl(0 0 3u 1.25)
 vdip dipped 0 pwl(0 0 2u 1.4 {tdip} 1.4 {tdip + 0.55u} 0.85 {tdip + 2.55u} 0.85 {tdip + 3.1u} 1.4)

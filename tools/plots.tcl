@@ -130,7 +130,7 @@ if {$only eq ""} {
 
 # POWER-GOOD THRESHOLDS
 lappend deck "setplot new"
-set pg [select $pg rate_v_per_us 0.0010]
+set pg [select $pg rate_v_per_us 0.00050]
 set pg [lmap row $pg {if {[dict get $row sample] eq "nominal"} continue; set row}]
 lappend deck [compose sample [column [select $pg corner tt] sample]]
 foreach corner $corners {
@@ -143,7 +143,7 @@ lappend deck \
     "set plotstyle=pointplot" \
     "gnuplot doc/plot_pg rise_tt rise_slow_cold rise_fast_hot fall_tt fall_slow_cold fall_fast_hot vs sample\
         xlimit 0 48 ylimit 0.55 1.0\
-        title 'pg thresholds per mismatch sample, pg bench at 0.001 V/us, schematic (make record-pg)'\
+        title 'pg thresholds per mismatch sample, 0.0005 V/us (make record-pg)'\
         xlabel 'sample' ylabel 'vout (V)'" \
     quit .endc .end
 

@@ -65,7 +65,7 @@ switch -- $kind {
         set keys {corner rate_v_per_us sample}
         foreach corner [dict get $sweep corners] {
             foreach rate [dict get $sweep rate] {
-                set rate [format %.4f $rate]
+                set rate [format %.5f $rate]
                 lappend expected [list $corner $rate nominal]
                 for {set sample 1} {$sample <= [dict get $sweep samples]} {incr sample} {
                     lappend expected [list $corner $rate $sample]
@@ -122,7 +122,7 @@ proc run_key {folder kind corners} {
         }
     }
     set deck [read_file [file join $folder run.sp]]
-    set params [dict create vdd 0 iload 1e-6 tank_srf 0 rate 0.001]
+    set params [dict create vdd 0 iload 1e-6 tank_srf 0 rate 0.0005]
     foreach {-> name value} [regexp -all -inline -line {^\.param (\w+)=(\S+)$} $deck] {
         dict set params $name $value
     }
@@ -130,7 +130,7 @@ proc run_key {folder kind corners} {
         if {![regexp {_sample_(\d+)$} $folder -> sample]} {
             set sample nominal
         }
-        return [list $corner [format %.4f [dict get $params rate]] $sample]
+        return [list $corner [format %.5f [dict get $params rate]] $sample]
     }
     set key [list $corner [format %.3f [dict get $params vdd]] \
         [format %.2f [expr {[dict get $params iload] * 1e6}]]]
