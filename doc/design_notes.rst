@@ -838,7 +838,7 @@ ready followed the supply below 0.6 V
    quarter of vout from 0.30 V (fast_hot) and 0.43 V (tt) of vout up to the
    release on the static pg ramp. Below about 0.3 V no device holds ready.
 
-   ========= ============= ======= ============ ======== ==
+   ========= ============= ======= ============ ======== =========
    corner    ready_err_pct ready_v startup pg_v vref_err supply_na
    ========= ============= ======= ============ ======== =========
    tt        0.214         0.763   1.329        0.301    106.7
@@ -923,7 +923,7 @@ A DC sweep does not follow the comparator's branch
    gave the thresholds of the full ramp within 1.5 mV at tt, slow_cold and
    fast_hot in half the run time, and halving its rate moved them by 3.4 mV
    or less.
-=======
+
 Power-good after the brown-out bench
 ------------------------------------
 
@@ -1111,3 +1111,19 @@ The diode fault reran the converter
    The diode's sweep and fit now also run alone as the bench diode
    (model/bench.tcl diode), which the two diode rows read; the model bench
    still fits the same sweep for its own parameters.
+
+The static ramp was not slow enough with mismatch
+   At 0.001 V/us halving the rate moved the rising threshold of one sample
+   by 5.4 mV at slow_cold, and the hysteresis at fs, 70 C by 7.1 mV (make
+   record-pg over 30 samples a corner before the change), over the 5 mV
+   that makes a threshold static. The comparator's lag, about 10 us,
+   gives a shift of rate times lag. The window ramp now runs at
+   0.0005 V/us across the thresholds and at four times that on the legs
+   outside them (0.70 to 0.79 V and 0.97 to 0.84 V), which end 27 mV or
+   more short of every threshold seen, so the run grows by 13 % rather
+   than doubling. At tt (nominal) it gave the thresholds of the full ramp
+   at 0.0005 V/us (static = 0) within 0.1 mV. Over 30 samples a corner
+   halving the rate to 0.00025 V/us moves the rising and falling
+   thresholds by 3.0 mV or less and the hysteresis by up to 5.5 mV
+   (slow_cold); at the skewed crossings by 3.3 mV or less (make record-pg,
+   record/pg_thresholds.csv and record/pg_thresholds_skew.csv).

@@ -176,7 +176,7 @@ script in measure/ reads it and prints the figures.
 | supply | reference and pgcomp, vout raised to 1.0 V in 10 us through 1 kohm and held for 300 us | supply_na (mean of the last 20 us), pg_high |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
-| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, held 30 us, then across the window to 1.0 V and down to 0.6 V at rate (0.001 V/us, static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate; ramp > 0 ramps from zero at that rate; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
+| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, held 30 us, then across the window, up to 0.97 V and down to 0.68 V at rate (0.0005 V/us) with faster legs outside the thresholds (static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate; ramp > 0 ramps from zero at that rate; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
 | pump | pump alone, 30 MHz sine gates of 0.4 V through 100 ohm, 1.17 uA out | step1_v to step9_v, stage_min_v, vout_v |
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
@@ -263,14 +263,17 @@ and of the diode fit (model/fit.tcl).
 `make record` runs four sweeps with `signoff sim` outside CI, three
 simulations at a time: the start-up of the extracted core against input at
 the three corners (7 minutes), against load at 200 mV (4 minutes), the pg
-thresholds over 30 mismatch samples a corner (1 minute), and the model bench
+thresholds over 30 mismatch samples a corner at 0.0005 and 0.00025 V/us and
+at fs, 70 C and sf, 0 C (20 minutes with five runs at a time), and the
+model bench
 at the three corners, whose fitted model is then swept against load
 (2 minutes). tools/record.tcl and tools/model_sweep.tcl write one row per run
 to record/*.csv, keep the runs that miss a limit, and fail the target when a
 run failed. `make plots` draws the datasheet's curves (doc/datasheet.rst)
-from those records and their raw files. The records and plots in record/
-and doc/ were made before the supervisor was brought within its current
-budget and have not been rerun since. The start-up with the present
+from those records and their raw files. record/pg_thresholds*.csv and
+doc/plot_pg.png are from the present design; the other records and plots
+in record/ and doc/ were made before the supervisor was brought within its
+current budget and have not been rerun since. The start-up with the present
 supervisor draws about 0.4 uA less from vout at tt, so the output curves at
 1 uA and low input sit somewhat higher than recorded.
 `tclsh tools/doc_tables.tcl RUN FILE NAME ...` copies the row tables of
