@@ -50,10 +50,14 @@ cpg pg 0 6p  $ pad and microcontroller input
 vevent event 0 pwl(0 0 {start} 0 {start + edge} 1)
 vthreshold threshold 0 {vfall}
 
+* The generator starts at 0 V, so the run starts from zero (uic) and skips
+* the operating point, whose Newton steps can take a res_xhigh_po body to
+* an overflow that ngspice reports as an error. The marker and demand
+* sources take their values at the first time step.
 .control
 set num_threads=1
 save v(vout) v(vin) v(pg) v(demand) v(event) v(threshold) v(xdie.vref) v(xdie.xpgcomp.pgb)
-tran 0.5n $&stop 0 1n
+tran 0.5n $&stop 0 1n uic
 let vref = v(xdie.vref)
 let pgb = v(xdie.xpgcomp.pgb)
 write brownout.raw v(vout) v(vin) v(pg) v(demand) v(event) v(threshold) vref pgb

@@ -33,10 +33,13 @@ cpg pg 0 6p  $ pad and microcontroller input
 .param stop = {run_us > 0 ? run_us * 1u : vdd < 0.175 && vdd > 0.125 ? 60u : 20u}
 .csparam stop = {stop}
 
+* The generator starts at 0 V, so the run starts from zero (uic) and skips
+* the operating point, whose Newton steps can take a res_xhigh_po body to
+* an overflow that ngspice reports as an error.
 .control
 set num_threads=1
 save v(vout) v(vin) i(vsense) i(vload) v(pg) v(xdie.vref) v(xdie.xpgcomp.pgb) v(g1) v(g2)
-tran 0.5n $&stop 0 1n
+tran 0.5n $&stop 0 1n uic
 let vref = v(xdie.vref)
 let pgb = v(xdie.xpgcomp.pgb)
 write startup.raw v(vout) v(vin) i(vsense) i(vload) v(pg) vref pgb v(g1) v(g2)

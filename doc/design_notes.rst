@@ -1099,31 +1099,43 @@ ready released below the comparator's headroom level
       against 0.928 to 1.078 V without the change, and vref within 1.84 %
       (1.70 % without) when pg rose.
 
-   Both changes are in the design. On a static ramp ready now leads the
-   level only by the timer's delay times the ramp's rate (about 4 mV at
-   0.001 V/us); ready cannot release before room.
+   Both changes are in the design. In the clean-clone CI run of 7f74796,
+   with the static window at 0.0005 V/us, sample 1 at slow_cold still read
+   -0.0005 V: noroom, MPN (W 0.42, L 1) against one bias unit, fell while
+   room was still under half of vout, and room, slowed by MC4, took about
+   2 us more to pass it. Five changes of noroom's switching level were run
+   on copies of that run's decks (with uic), none kept:
 
-The diode fault reran the converter
-   The fault that straps the pump diodes' p-well to the cathode fails
-   diode_ideality, a figure of the model bench, so signoff reran the whole
-   model bench for it: the 30 us converter transient at three corners,
-   222 s after the spec had finished (CI run of c9b3e16, 1798 s in all).
-   The diode's sweep and fit now also run alone as the bench diode
-   (model/bench.tcl diode), which the two diode rows read; the model bench
-   still fits the same sweep for its own parameters.
+   - a weaker MPN (L 4 and L 8): -0.0063 and -0.0092 V at slow_cold;
+   - an eight times stronger MPN (W 1.68, L 0.5): +0.0070 V at slow_cold,
+     but at fast_hot, where room sits only 20 mV under vdd, the PMOS's
+     leakage beat the bias unit and ready never rose (signoff sim, pg
+     bench, all 30 samples);
+   - a quarter-unit MNN: +0.0019 V at slow_cold, but in sample 14 at
+     fast_hot ready never rose, for the same leakage;
+   - an inverter on room (PMOS W 0.84 L 0.5 over NMOS W 0.42 L 4):
+     +0.0048 V at slow_cold and every pg row met at tt, slow_cold and
+     fast_hot, but its current while room crosses slows the start-up's
+     output at slow_cold, and pg at 20 us fell to 0.9044 V in sample 3
+     (main_pg_mm, 0.9 V at least; 0.9305 V without it), with 30 nA more at
+     fast_hot;
+   - the same inverter with a W 0.42 L 20 NMOS: pg at 20 us 0.04 to 0.66 V
+     in the start-up samples, as noroom held the timer far longer.
 
-The static ramp was not slow enough with mismatch
-   At 0.001 V/us halving the rate moved the rising threshold of one sample
-   by 5.4 mV at slow_cold, and the hysteresis at fs, 70 C by 7.1 mV (make
-   record-pg over 30 samples a corner before the change), over the 5 mV
-   that makes a threshold static. The comparator's lag, about 10 us,
-   gives a shift of rate times lag. The window ramp now runs at
-   0.0005 V/us across the thresholds and at four times that on the legs
-   outside them (0.70 to 0.79 V and 0.97 to 0.84 V), which end 27 mV or
-   more short of every threshold seen, so the run grows by 13 % rather
-   than doubling. At tt (nominal) it gave the thresholds of the full ramp
-   at 0.0005 V/us (static = 0) within 0.1 mV. Over 30 samples a corner
-   halving the rate to 0.00025 V/us moves the rising and falling
-   thresholds by 3.0 mV or less and the hysteresis by up to 5.5 mV
-   (slow_cold); at the skewed crossings by 3.3 mV or less (make record-pg,
-   record/pg_thresholds.csv and record/pg_thresholds_skew.csv).
+   A PMOS that compares room with vdd cannot place noroom's level both
+   above half of vout at slow_cold and below room's high level at fast_hot,
+   and a ratioed inverter that can costs the start-up at slow_cold. The
+   row ready_headroom_mm stays in signoff/pending with its best figure
+   (-0.0005 V) and the records doc/attempts/ready_headroom_mm_1.rst to _3.rst.
+
+A start-up sample failed in the operating point
+   In the clean-clone CI run of 7f74796 mismatch sample 4 at slow_cold
+   (200 mV, and 150 mV at 20 us) printed "out of range for ^" from a
+   res_xhigh_po body of the divider in the first Newton steps of the
+   operating point; ngspice went on with gmin stepping and ran the
+   transient, but signoff voids a run whose log holds an error, so
+   main_pg_mm, ref_start_mm and the two ring mismatch rows had no value
+   there. The pg and supply benches had met the same overflow and start
+   from zero with uic; the startup, brown-out and no-load benches, whose
+   generator starts at 0 V and whose operating point was zero within
+   1e-38 V, now do the same.

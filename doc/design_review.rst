@@ -418,7 +418,9 @@ given. The sign-off figures of every row are in README.md.
        the bias's start (design notes, three changes run).
      - pg bench, rows ready_settled (30 samples a corner), ready_headroom
        (every corner, step and ramps of 0.01, 0.05 and 0.3 V/us) and
-       ready_headroom_mm (8 samples at slow_cold).
+       ready_headroom_mm (8 samples at slow_cold). ready_headroom_mm is
+       unmet by 0.5 mV in one sample and listed in signoff/pending with
+       three recorded attempts (design notes).
    * - G6
      - The documents lagged the design, and model_8pct compared an output
        still recovering from the pin.

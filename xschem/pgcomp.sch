@@ -236,7 +236,7 @@ C {lab_pin.sym} 1020 1730 0 1 {name=l142 lab=noroom}
 C {lab_pin.sym} 980 1760 0 0 {name=l143 lab=biasn}
 C {lab_pin.sym} 1020 1790 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 1020 1760 0 1 {name=l145 lab=vss}
-T {One bias unit against MPN: noroom draws a unit only while room is low, and nothing once room is high.} 1050 1700 0 0 0.2 0.2 {}
+T {One bias unit against MPN: noroom draws a unit only while room is low, and nothing once room is high. A quarter unit, or a stronger MPN, let MPN's leakage hold noroom high at fast_hot, where room sits only 20 mV under vdd (design notes).} 1050 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1760 0 0 {name=MC4 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1730 0 1 {name=l146 lab=vdd}
 C {lab_pin.sym} 1480 1760 0 0 {name=l147 lab=room}
