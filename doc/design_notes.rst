@@ -1139,3 +1139,11 @@ A start-up sample failed in the operating point
    from zero with uic; the startup, brown-out and no-load benches, whose
    generator starts at 0 V and whose operating point was zero within
    1e-38 V, now do the same.
+
+Margins left thin
+   In the clean-clone CI run of bf78b3e: ready_headroom reads 0.0005 V at
+   slow_cold on the static window (nominal), where ready follows room only
+   by the timer's delay at 0.0005 V/us; ref_start_mm reads 1.842 % in
+   sample 7 at slow_cold against 2 %; pg_rise reads 0.8169 V in sample 19
+   at fast_hot, 17 mV over 0.80 V; main_pg_mm reads 0.9305 V in sample 3
+   against 0.9 V.
