@@ -10,6 +10,10 @@
 # first line names its runs.
 # Usage: tclsh tools/doc_tables.tcl RUN FILE NAME ...
 
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools records.tcl]
+source [file join [file dirname $tools] model run.tcl]
+
 proc fail {message} {
     puts stderr "doc_tables: $message"
     exit 1
@@ -47,17 +51,10 @@ set corners {tt slow_cold fast_hot}
 
 # The "name = value" lines of a bench's log.
 proc figures {path} {
-    if {[catch {open $path} handle]} {
+    if {[catch {read_file $path} text]} {
         fail "no figures at $path"
     }
-    set result [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set result $name $value
-        }
-    }
-    close $handle
-    return $result
+    model::figures $text
 }
 
 proc figure {values name path} {
@@ -107,61 +104,47 @@ proc supply_table {} {
 proc thresholds_table {} {
     global corners
     set path [file join record pg_thresholds.csv]
-    if {[catch {open $path} handle]} {
+    if {![file exists $path]} {
         fail "no record at $path"
     }
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set header [split [lindex $lines 1] ,]
-    foreach name {corner rate_v_per_us sample status rise_v fall_v hyst_v} {
-        set column($name) [lsearch -exact $header $name]
-        if {$column($name) < 0} {
-            fail "$path has no column $name"
+    set rows [read_record $path]
+    foreach row $rows {
+        if {[dict get $row status] ne "ok"} {
+            fail "$path: [dict get $row corner] [dict get $row rate_v_per_us] [dict get $row sample] has status [dict get $row status]"
         }
     }
-    set values [dict create]
-    foreach line [lrange $lines 2 end] {
-        set cells [split $line ,]
-        set corner [lindex $cells $column(corner)]
-        set rate [lindex $cells $column(rate_v_per_us)]
-        set sample [lindex $cells $column(sample)]
-        if {[lindex $cells $column(status)] ne "ok"} {
-            fail "$path: $corner $rate $sample has status [lindex $cells $column(status)]"
-        }
-        foreach name {rise_v fall_v hyst_v} {
-            dict set values $corner $rate $sample $name [lindex $cells $column($name)]
-        }
-    }
-    set rates [lsort -real -decreasing [dict keys [dict get $values [lindex $corners 0]]]]
+    set rates [lsort -unique -real -decreasing [lmap row $rows {dict get $row rate_v_per_us}]]
     if {[llength $rates] != 2} {
         fail "$path holds [llength $rates] rates, not two"
     }
     lassign $rates static half
-    set rows {}
+    set table {}
     foreach corner $corners {
-        set row [list $corner]
+        set runs [select $rows corner $corner rate_v_per_us $static]
+        set line [list $corner]
         foreach name {rise_v fall_v hyst_v} {
             set list {}
             set change 0
-            dict for {sample figures} [dict get $values $corner $static] {
-                set value [dict get $figures $name]
-                lappend list $value
-                if {![dict exists $values $corner $half $sample $name]} {
-                    fail "$path: no run of $corner sample $sample at $half V/us"
+            foreach run $runs {
+                set sample [dict get $run sample]
+                set other [select $rows corner $corner rate_v_per_us $half sample $sample]
+                if {[llength $other] != 1} {
+                    fail "$path: no single run of $corner sample $sample at $half V/us"
                 }
-                set other [dict get $values $corner $half $sample $name]
-                set change [expr {max($change, abs($value - $other))}]
+                set value [dict get $run $name]
+                lappend list $value
+                set change [expr {max($change, abs($value - [dict get [lindex $other 0] $name]))}]
             }
             set list [lsort -real $list]
-            lappend row "[lindex $list 0] to [lindex $list end]"
+            lappend line "[lindex $list 0] to [lindex $list end]"
             if {$name ne "hyst_v"} {
-                lappend row [format %.1f [expr {$change * 1e3}]]
+                lappend line [format %.1f [expr {$change * 1e3}]]
             }
         }
-        lappend rows $row
+        lappend table $line
     }
     markdown [list corner "rising (V)" "change at $half V/us (mV)" "falling (V)" \
-        "change at $half V/us (mV)" "hysteresis (V)"] $rows
+        "change at $half V/us (mV)" "hysteresis (V)"] $table
 }
 
 set run [lindex $argv 0]

@@ -12,40 +12,7 @@ if {$only ni {{} pg}} {
     exit 2
 }
 
-proc read_file {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-# CSV RECORDS
-# Returns the rows of a record as dicts keyed by the header.
-proc read_record {path} {
-    set lines [split [string trim [read_file $path]] \n]
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    set header [split [lindex $lines 0] ,]
-    lmap line [lrange $lines 1 end] {
-        set row [dict create]
-        foreach name $header value [split $line ,] {
-            dict set row $name $value
-        }
-        set row
-    }
-}
-
-proc select {rows args} {
-    lmap row $rows {
-        set keep 1
-        foreach {name value} $args {
-            if {[dict get $row $name] ne $value} {
-                set keep 0
-            }
-        }
-        if {!$keep} continue
-        set row
-    }
-}
+source [file join $root tools records.tcl]
 
 # A curve of several runs needs every point. A failed run stays in the
 # record, so its curve is refused here rather than drawn with a gap.
@@ -61,6 +28,18 @@ proc column {rows name} {
 
 proc compose {name values} {
     return "compose $name values [join $values]"
+}
+
+# CURVES OF SEVERAL RUNS
+# One ngspice plot per figure, with a vector named after each corner, so that
+# the legend reads as the corners.
+proc corner_plot {png rows xName xColumn yColumn options} {
+    global corners
+    set lines [list "setplot new" [compose $xName [column [select $rows corner tt] $xColumn]]]
+    foreach corner $corners {
+        lappend lines [compose $corner [column [select $rows corner $corner] $yColumn]]
+    }
+    lappend lines "gnuplot $png $corners vs $xName $options"
 }
 
 set pg [read_record record/pg_thresholds.csv]
@@ -89,18 +68,6 @@ if {$only eq ""} {
         "gnuplot doc/plot_startup tt slow_cold fast_hot vs time_us\
             ylimit 0 2 title 'vout, startup bench at 200 mV and 1 uA, extracted core (make record-vin)'\
             xlabel 'time (us)' ylabel 'vout (V)'"
-
-    # CURVES OF SEVERAL RUNS
-    # One ngspice plot per figure, with a vector named after each corner, so that
-    # the legend reads as the corners.
-    proc corner_plot {png rows xName xColumn yColumn options} {
-        global corners
-        set lines [list "setplot new" [compose $xName [column [select $rows corner tt] $xColumn]]]
-        foreach corner $corners {
-            lappend lines [compose $corner [column [select $rows corner $corner] $yColumn]]
-        }
-        lappend lines "gnuplot $png $corners vs $xName $options"
-    }
 
     lappend deck {*}[corner_plot doc/plot_vout_vin $vin vdd vdd_v vout_v \
         "ylimit 0 2 title 'vout at 1 uA, startup bench, extracted core (make record-vin)'\
