@@ -1147,3 +1147,9 @@ Margins left thin
    sample 7 at slow_cold against 2 %; pg_rise reads 0.8169 V in sample 19
    at fast_hot, 17 mV over 0.80 V; main_pg_mm reads 0.9305 V in sample 3
    against 0.9 V.
+
+The pg record took in the dip case
+   The first make record-pg of this design stopped in tools/record.tcl with
+   two runs at one key (fast_hot, 0.0005 V/us, nominal): the pg sweep
+   passed weak = 0 and ramp = 0 but not dip = 0, so signoff sim also ran
+   the dip rows' point. Both record sweeps now pass dip = 0.
