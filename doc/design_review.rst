@@ -393,9 +393,9 @@ given. The sign-off figures of every row are in README.md.
        read 20 us. The pump diode's fit runs as its own short bench
        (diode), so its fault no longer reruns the model bench's converter
        transients (222 s in the CI run of c9b3e16).
-     - .ci/run prints its wall time: 1498 s on a clean clone of bf78b3e
-       (copstart spec 1282 s, its faults 3 s, crossings spec 126 s and
-       faults 30 s), against 1798 s at c9b3e16. make sim now runs beside
+     - .ci/run prints its wall time: 1395 s on a clean clone of deba630
+       (copstart spec 1184 s, its faults 3 s, crossings spec 126 s) and
+       1498 s at bf78b3e, against 1798 s at c9b3e16. make sim now runs beside
        the tests once the netlists and layouts are built. res_xhigh_po's
        behavioural model doubles every die-level run (design notes).
    * - G4
