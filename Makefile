@@ -14,7 +14,8 @@ PYTHON_EXE ?= python3
 MODEL_SOURCES := model/copstart_math.sv model/esro.sv model/dickson.sv model/clamp.sv \
 	model/loads.sv model/copstart_model.sv
 
-.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model record-srf plots plot-pg
+.PHONY: all netlist layout pictures sim test test-measure model-test clean record record-vin record-load record-pg record-model record-srf \
+	record-power record-stretch plots plot-pg
 
 all: netlist
 
@@ -75,12 +76,13 @@ RECORD_SRF_VDD := 0.150,0.200
 RECORD_SAMPLES := 30
 RECORD_PG_RATES := 0.0005,0.00025
 RECORD_SKEW_CORNERS := fs_hot,sf_cold
+RECORD_POWER_VDD := 0.100,0.150,0.200,0.250
 RECORD_JOBS := 3
 RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
 	$(wildcard spice/*.spice measure/*.tcl)
 SIGNOFF_SIM := signoff sim signoff/copstart.toml
 
-record: record-vin record-load record-pg record-model record-srf
+record: record-vin record-load record-pg record-model record-srf record-power record-stretch
 
 build/record/vin.log: bench/startup.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
@@ -120,6 +122,14 @@ build/record/model.log: model/bench.tcl model/fit.tcl model/run.tcl $(MODEL_SOUR
 	$(SIGNOFF_SIM) model --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out build/record/model > $@.part 2>&1 || true
 	@mv $@.part $@
 
+# The start-up's power split at tt (bench/power.sp), through a configuration
+# that adds that bench to the sign-off one and stays out of CI.
+build/record/power.log: bench/power.sp record/power.toml $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	signoff sim record/power.toml power --corner tt --samples 0 --at vdd=$(RECORD_POWER_VDD) \
+		-j $(RECORD_JOBS) --out build/record/power > $@.part 2>&1 || true
+	@mv $@.part $@
+
 # The generators run every time, so a failed run keeps failing the target.
 record-vin: build/record/vin.log
 	tclsh tools/record.tcl vin $< record/vout_vs_vin.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_VDD)
@@ -132,6 +142,15 @@ record-model: build/record/model.log
 
 record-srf: build/record/srf.log
 	tclsh tools/record.tcl srf $< record/vout_vs_srf.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_SRF_VDD) srf=$(RECORD_SRF)
+
+record-power: build/record/power.log
+	tclsh tools/power_split.tcl record/power_split.csv build/record/power
+
+# What the stretch rows ask of the ring and the pump, from the model with the
+# parameters fitted at tt and the ring's amplitude at 100 mV.
+record-stretch: build/record/model.log record-power tools/stretch_model.tcl
+	tclsh tools/stretch_model.tcl record/stretch_model.csv build/record/model/spec/model/tt_vdd_0.2/parameters.txt \
+		record/power_split.csv
 
 record-pg: build/record/pg.log build/record/pg_skew.log
 	tclsh tools/record.tcl pg build/record/pg.log record/pg_thresholds.csv corners=$(RECORD_CORNERS) \

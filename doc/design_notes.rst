@@ -591,6 +591,70 @@ The ring frequency of equation 2.18 is 14 to 18 % high
    pump takes the model's own frequency, which lowers its charge loss by
    about 15 % and raises the model's output by about 1 %.
 
+Stretch rows
+------------
+
+The analysis uses the model's own equations (record/stretch_model.csv,
+make record-stretch, with the parameters that the model bench fits at tt
+and 200 mV) and the power bench (record/power_split.csv, make
+record-power: the start-up at tt with a zero-volt sense source on every pin
+between the tank, the ring, the pump, the clamp and the supervisor, means
+over 16 to 20 us). Each attempt is recorded in doc/attempts/start_100mv_N.rst
+and doc/attempts/pce_5pct_N.rst with its runs.
+
+What a start from 100 mV asks of the ring and the pump (not met)
+   At tt and 100 mV the ring runs with a gate amplitude of 0.219 V, the pump
+   nodes swing 0.193 V (0.88 of it), and the output stays at 0.012 V with
+   the 1 uA load. Equation 4.25 with the fitted diode (31.2 pA, n = 1.10)
+   and the charge that 1 uA moves through each 1.82 pF capacitor gives
+   0.30 V at 1 uA from 100 mV for a gate amplitude of 0.256 V with the nine
+   drawn stages, 0.241 V with 13, 0.234 V with three times the saturation
+   current and 0.212 V with ten times. At the ring's 0.219 V a further stage
+   gains n phi_t ln(I0(2 V_A / n phi_t) / (1 + I_L / I_sat)), about 23 mV,
+   and loses I_L / (f C), about 27 mV, so stages add nothing; only the
+   saturation current moves the output, to 0.10 V at three times and
+   0.39 V at ten times (nine stages). The thesis's Figure 67 reads the same
+   way for its zero-VT diodes of 400 to 550 nA; the LVT diode here has
+   31 pA.
+
+   The model holds the node division and the pump capacitance fixed, and
+   the transistors do not: a diode three times wider (attempt 2) lowered the
+   node swing from 0.193 to 0.174 V (division 0.88 to 0.79), which cancels
+   its saturation current, because the diode's own capacitance loads the
+   node that it pumps. Keeping the division with ten times the diode needs
+   about ten times the pump capacitance, which loads the ring's gates:
+   doubling the capacitors (a scratch run of the extracted core at tt and
+   100 mV) lowered the gate amplitude from 0.219 to 0.208 V.
+
+   On the ring's side (thesis, Section 2.2.1) the drains bottom at 15 to
+   25 mV, so they swing about the input, and the gates swing 2.0 to 2.2
+   times that at 100 mV. With g_md = 274 uS (the model bench's fit at tt
+   and 200 mV) and G_P2 = 1 / (Q w L2) = 55 uS
+   at 20 MHz, equation 2.23 puts the optimum L2/L1 near 1.8, so K = 2 is
+   near the optimum for start-up. The pump adds G_o (1 + K) to the gain that
+   the ring needs (Section 2.2.3, equation 2.31), so a larger K makes its
+   load weigh more: K = 3 (attempt 1) raised the gate amplitude only to
+   0.226 V, and 1 or 2 pF more on each gate (scratch runs) lowered it to
+   0.221 and 0.216 V. Within the specification's Q of 8 and with LVT
+   diodes, no change tried reaches the 0.256 V that nine stages need.
+
+What 5 % at 200 mV allows (not met)
+   At tt, 200 mV and 1 uA the input is 57.0 uW: tank 18.5 uW, ring devices
+   23.7 uW, pump loss 10.4 uW, clamp 2.25 uW, supervisor 0.59 uW and load
+   1.46 uW (2.57 %). 5 % of the input is the load's 1.46 uW at 29.3 uW, and
+   the tank and ring alone take 42.3 uW. Both grow with the square of the
+   input (9.2, 21.8, 42.3 and 78.5 uW at 100, 150, 200 and 250 mV), because
+   the drains swing about the input, and at a given drain swing the tank's
+   loss goes as 1 / (Q w L) with Q fixed at 8. The pump takes 14.8 uW, of
+   which the clamp's 2.25 uW and the loss on its 1.5 uA of surplus are
+   waste: at a gate amplitude of 0.33 V instead of 0.377 V the model gives
+   1.34 V with 0.1 uA into the clamp and a pump input of 5.9 uW instead of
+   16.1 uW. Even with that, the tank and ring would have to fall to about
+   20 uW, under half, so w L must about double: four times the inductance
+   at the same capacitance (half the frequency). The start-up at slow_cold
+   needs the ring's present strength to reach 0.9 V within 4 us, and a
+   slower ring with larger parts misses it (attempts 2 and 3).
+
 Supervisor within budget, off vref, valid down to a dead rail
 -------------------------------------------------------------
 
