@@ -330,11 +330,26 @@ written.
      - Reference alone (DC): -1.62 % at fs, 70 C and +1.45 % at sf, 0 C.
        pg bench: rising threshold 0.841 V at fs, 70 C and 0.874 V at sf,
        0 C.
-   * - E3, E6
+   * - E3
      - Real inductor parts and the stretch rows.
      - see the findings
      - Not covered yet.
      - None yet.
+   * - E6
+     - The stretch rows had no analysis or attempts.
+     - the specification's stretch rows
+     - Analysis with the model's Dickson equation and a power split of the
+       start-up (doc/design_notes.rst, "Stretch rows"); three attempts at
+       each row, none adopted, as each broke locked rows and missed its
+       own.
+     - make record-stretch (record/stretch_model.csv): 0.256 V of gate
+       amplitude needed at 100 mV against the ring's 0.219 V. make
+       record-power (record/power_split.csv): tank and ring 42.3 of
+       57.0 uW at tt and 200 mV. Attempts doc/attempts/start_100mv_1.rst to
+       _3.rst and pce_5pct_1.rst to _3.rst, each a start-up sweep at tt,
+       slow_cold and fast_hot and 100, 150 and 200 mV on the extracted
+       core: best 0.0177 V from 100 mV (against 0.0116 V) and best 4.23 %
+       at 200 mV (against 2.57 %). Both rows stay in signoff/pending.
 
 The reviewers also checked and found sound the 5 ohm source drop, the tank
 loss per stage, the antiphase start-up margin at slow_cold and 150 mV, the
