@@ -70,12 +70,15 @@ sim: netlist layout
 RECORD_CORNERS := tt,slow_cold,fast_hot
 RECORD_VDD := 0.100,0.125,0.150,0.175,0.200,0.225,0.250
 RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
-RECORD_SRF := 100e6,150e6,200e6,250e6,300e6
-RECORD_SRF_VDD := 0.150,0.200
+RECORD_CSELF := 0,0.5,1,2,3
+RECORD_CSELF_VDD := 0.150,0.200
+RECORD_NOLOAD_VDD := 0.250
+RECORD_NOLOAD_SKEW := sf_cold
 RECORD_SAMPLES := 30
 RECORD_PG_RATES := 0.0005,0.00025
 RECORD_SKEW_CORNERS := fs_hot,sf_cold
 RECORD_JOBS := 3
+comma := ,
 RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
 	$(wildcard spice/*.spice measure/*.tcl)
 SIGNOFF_SIM := signoff sim signoff/copstart.toml
@@ -94,10 +97,23 @@ build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
 	@mv $@.part $@
 
-build/record/srf.log: bench/startup.sp $(RECORD_INPUTS)
-	@mkdir -p $(@D)
-	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=$(RECORD_SRF_VDD) --at tank_srf=$(RECORD_SRF) \
-		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/srf > $@.part 2>&1 || true
+# The inductors' self-capacitance in pF, the same on L1 and L2. --at sweeps
+# every combination, so each value is its own signoff sim of the start-up,
+# the no-load run and the no-load run at the skewed crossing, each with its
+# log in build/record/srf.
+build/record/srf.log: bench/startup.sp bench/noload.sp signoff/crossings.toml $(RECORD_INPUTS)
+	@mkdir -p $(@D)/srf
+	for cself in $(subst $(comma), ,$(RECORD_CSELF)); do \
+		at="--samples 0 --at tank_series=0 --at tank_cs1=$${cself}e-12 --at tank_cs2=$${cself}e-12 -j $(RECORD_JOBS)"; \
+		$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) $$at \
+			--out build/record/srf/startup_$$cself > build/record/srf/startup_$$cself.log 2>&1; \
+		$(SIGNOFF_SIM) noload --corner $(RECORD_CORNERS) --at vdd=$(RECORD_NOLOAD_VDD) $$at \
+			--out build/record/srf/noload_$$cself > build/record/srf/noload_$$cself.log 2>&1; \
+		signoff sim signoff/crossings.toml noload --corner $(RECORD_NOLOAD_SKEW) --at vdd=$(RECORD_NOLOAD_VDD) $$at \
+			--out build/record/srf/noload_skew_$$cself > build/record/srf/noload_skew_$$cself.log 2>&1; \
+	done; true
+	cat $(foreach cself,$(subst $(comma), ,$(RECORD_CSELF)),$(@D)/srf/startup_$(cself).log $(@D)/srf/noload_$(cself).log \
+		$(@D)/srf/noload_skew_$(cself).log) > $@.part
 	@mv $@.part $@
 
 # The thresholds at the static rate and at half of it, to show that the
@@ -131,7 +147,8 @@ record-model: build/record/model.log
 	tclsh tools/model_sweep.tcl record/model_vs_load.csv build/record/model/spec/model
 
 record-srf: build/record/srf.log
-	tclsh tools/record.tcl srf $< record/vout_vs_srf.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_SRF_VDD) srf=$(RECORD_SRF)
+	tclsh tools/record.tcl srf $< record/vout_vs_cself.csv corners=$(RECORD_CORNERS) skew=$(RECORD_NOLOAD_SKEW) \
+		vdd=$(RECORD_CSELF_VDD) noload_vdd=$(RECORD_NOLOAD_VDD) cself=$(RECORD_CSELF)
 
 record-pg: build/record/pg.log build/record/pg_skew.log
 	tclsh tools/record.tcl pg build/record/pg.log record/pg_thresholds.csv corners=$(RECORD_CORNERS) \

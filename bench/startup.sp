@@ -10,9 +10,10 @@ vsense vin_source vin 0
 
 * DIE AND INDUCTORS
 .param tank_series = 0
-.param tank_srf = 0
+.param tank_cs1 = 0
+.param tank_cs2 = 0
 xdie vin vout pg d1 d2 d3 d4 g1 g2 g3 g4 0 copstart
-xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank series={tank_series} srf={tank_srf}
+xtank vin d1 d2 d3 d4 g1 g2 g3 g4 0 tank series={tank_series} cs1={tank_cs1} cs2={tank_cs2}
 
 * LOADS
 * The load sink fades out below 0.1 V, as a real load does, so that it

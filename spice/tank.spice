@@ -1,4 +1,4 @@
-.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg series=0 srf=0
+.subckt tank vin d1 d2 d3 d4 g1 g2 g3 g4 vss l1=9u l2=18u f=20meg series=0 cs1=0 cs2=0
 * Each inductor is an ideal L with a series and a parallel resistor that each
 * give Q = 16 at f, so Q peaks at 8 at the typical oscillation frequency and is
 * lower at every other one.
@@ -9,10 +9,6 @@
 .param qs={series ? 8 : 16}
 .param rs1={w*l1/qs} rs2={w*l2/qs}
 .param rp1={series ? 1e12 : 16*w*l1} rp2={series ? 1e12 : 16*w*l2}
-* With srf > 0 each inductor also carries the self-capacitance that puts its
-* self-resonance at srf. It is zero by default.
-.param cs1={srf > 0 ? 1/(pow(6.2831853*srf, 2)*l1) : 0}
-.param cs2={srf > 0 ? 1/(pow(6.2831853*srf, 2)*l2) : 0}
 
 * DRAIN INDUCTORS L1
 la1 vin xa1 {l1}
@@ -28,6 +24,8 @@ la4 vin xa4 {l1}
 rsa4 xa4 d4 {rs1}
 rpa4 vin d4 {rp1}
 
+* Each part's own self-capacitance (cs1 across L1, cs2 across L2), zero by
+* default.
 csa1 vin d1 {cs1}
 csa2 vin d2 {cs1}
 csa3 vin d3 {cs1}

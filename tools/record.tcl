@@ -12,6 +12,7 @@ set simFolder [file rootname $simLog]
 # SWEEPS
 set startupFigures {t09_us vout_v pin_uw pce_pct pg_v pg_rise_v pg_edges pg_under_080_us
     vref_err_pct phase_deg amplitude_v frequency_mhz}
+set noloadFigures {vmax_v vend_v}
 set pgFigures {rise_v fall_v hyst_v pg_edges ready_err_pct}
 
 # Each limit: name, figure, least, greatest, and the condition on a run
@@ -22,17 +23,30 @@ set startupLimits {
     {vout_1ua vout_v 1.0 {} {[format %.3f $vdd] eq "0.200" && [format %.2f $iload] eq "1.00"}}
     {pin_60uw pin_uw {} 60 {$corner eq "tt" && [format %.3f $vdd] eq "0.200" && [format %.2f $iload] eq "1.00"}}
 }
+set cselfLimits {
+    {start_150mv vout_v 0.45 {} {$bench eq "startup" && $vdd eq "0.150"}}
+    {rise_4us t09_us {} 4 {$bench eq "startup" && $vdd eq "0.200"}}
+    {vout_1ua vout_v 1.0 {} {$bench eq "startup" && $vdd eq "0.200"}}
+    {pin_60uw pin_uw {} 60 {$bench eq "startup" && $corner eq "tt" && $vdd eq "0.200"}}
+    {main_pg pg_v 0.9 {} {$bench eq "startup" && $vdd eq "0.200"}}
+    {pg_one_edge pg_edges 1 1 {$bench eq "startup" && $vdd eq "0.200"}}
+    {pg_start pg_rise_v 0.80 {} {$bench eq "startup" && $vdd eq "0.200"}}
+    {ref_start vref_err_pct {} 2.0 {$bench eq "startup" && $vdd eq "0.200"}}
+    {vmax_1v8 vmax_v {} 1.8 {$bench eq "noload"}}
+}
 set pgLimits {
     {pg_rise rise_v 0.80 0.95 1}
     {pg_hyst hyst_v 0.050 {} 1}
 }
 
-# Every sweep but pg runs the startup bench.
+# Every sweep but pg and srf runs the startup bench from one log, whose
+# runs signoff sim leaves in the folder of the log's name.
 set target record-$kind
-set bench startup
+set sources [list [list startup $simLog]]
 set figures $startupFigures
 set limits $startupLimits
 set keys {corner vdd_v iload_ua}
+set runCorners [dict get $sweep corners]
 switch -- $kind {
     vin {
         foreach corner [dict get $sweep corners] {
@@ -49,17 +63,38 @@ switch -- $kind {
         }
     }
     srf {
-        lappend keys srf_mhz
+        # One signoff sim per bench and capacitance (given in pF), each with
+        # its log in the folder of simLog's name: startup_C, noload_C, and
+        # noload_skew_C for the crossing corners.
+        set figures [list {*}$startupFigures {*}$noloadFigures]
+        set limits $cselfLimits
+        set keys {bench corner vdd_v iload_ua cself_pf}
+        set runCorners [list {*}[dict get $sweep corners] {*}[dict get $sweep skew]]
+        set sources {}
+        foreach cself [dict get $sweep cself] {
+            set cself [format %g $cself]
+            foreach {bench name} {startup startup noload noload noload noload_skew} {
+                lappend sources [list $bench [file join $simFolder ${name}_$cself.log]]
+            }
+        }
         foreach corner [dict get $sweep corners] {
             foreach vdd [dict get $sweep vdd] {
-                foreach srf [dict get $sweep srf] {
-                    lappend expected [list $corner [format %.3f $vdd] 1.00 [format %.0f [expr {$srf * 1e-6}]]]
+                foreach cself [dict get $sweep cself] {
+                    lappend expected [list startup $corner [format %.3f $vdd] 1.00 [format %g $cself]]
                 }
+            }
+            foreach cself [dict get $sweep cself] {
+                lappend expected [list noload $corner [format %.3f [dict get $sweep noload_vdd]] {} [format %g $cself]]
+            }
+        }
+        foreach corner [dict get $sweep skew] {
+            foreach cself [dict get $sweep cself] {
+                lappend expected [list noload $corner [format %.3f [dict get $sweep noload_vdd]] {} [format %g $cself]]
             }
         }
     }
     pg {
-        set bench pg
+        set sources [list [list pg $simLog]]
         set figures $pgFigures
         set limits $pgLimits
         set keys {corner rate_v_per_us sample}
@@ -78,6 +113,16 @@ switch -- $kind {
         exit 2
     }
 }
+
+# Self-resonance in MHz of each part from its inductance and the
+# self-capacitance in pF, empty without one.
+proc resonance_mhz {inductance cself} {
+    if {$cself == 0} {
+        return ""
+    }
+    format %.1f [expr {1e-6 / (2 * acos(-1) * sqrt($inductance * $cself * 1e-12))}]
+}
+set inductances {9e-6 18e-6}
 
 # The pg edge is measured here from the raw file, because the bench prints
 # no figure for it: 10 to 90 % of the output on pg's first rise, with the
@@ -113,7 +158,7 @@ proc read_file {path} {
 
 # The corner begins the folder's name, and the conditions come from the
 # .param lines that signoff appends after the deck (the last one wins).
-proc run_key {folder kind corners} {
+proc run_key {folder kind bench corners} {
     set name [file tail $folder]
     set corner ""
     foreach candidate $corners {
@@ -122,7 +167,7 @@ proc run_key {folder kind corners} {
         }
     }
     set deck [read_file [file join $folder run.sp]]
-    set params [dict create vdd 0 iload 1e-6 tank_srf 0 rate 0.0005]
+    set params [dict create vdd 0 iload 1e-6 tank_cs1 0 tank_cs2 0 rate 0.0005]
     foreach {-> name value} [regexp -all -inline -line {^\.param (\w+)=(\S+)$} $deck] {
         dict set params $name $value
     }
@@ -132,12 +177,20 @@ proc run_key {folder kind corners} {
         }
         return [list $corner [format %.5f [dict get $params rate]] $sample]
     }
-    set key [list $corner [format %.3f [dict get $params vdd]] \
-        [format %.2f [expr {[dict get $params iload] * 1e6}]]]
-    if {$kind eq "srf"} {
-        lappend key [format %.0f [expr {[dict get $params tank_srf] * 1e-6}]]
+    set vdd [format %.3f [dict get $params vdd]]
+    set iload [format %.2f [expr {[dict get $params iload] * 1e6}]]
+    if {$kind ne "srf"} {
+        return [list $corner $vdd $iload]
     }
-    return $key
+    set cself [format %g [expr {[dict get $params tank_cs1] * 1e12}]]
+    if {$cself ne [format %g [expr {[dict get $params tank_cs2] * 1e12}]]} {
+        puts stderr "$folder gives the two parts different self-capacitances"
+        exit 2
+    }
+    if {$bench eq "noload"} {
+        set iload ""
+    }
+    return [list $bench $corner $vdd $iload $cself]
 }
 
 proc netlist_of {folder} {
@@ -166,54 +219,62 @@ proc figures_of {folder} {
 }
 
 set runs [dict create]
-foreach folder [lsort [glob -nocomplain -type d [file join $simFolder spec $bench *]]] {
-    set key [run_key $folder $kind [dict get $sweep corners]]
-    if {[dict exists $runs $key]} {
-        puts stderr "[dict get $runs $key] and $folder are both runs at $key"
-        exit 2
+foreach source $sources {
+    lassign $source bench log
+    foreach folder [lsort [glob -nocomplain -type d [file join [file rootname $log] spec $bench *]]] {
+        set key [run_key $folder $kind $bench $runCorners]
+        if {[dict exists $runs $key]} {
+            puts stderr "[dict get $runs $key] and $folder are both runs at $key"
+            exit 2
+        }
+        dict set runs $key $folder
     }
-    dict set runs $key $folder
 }
 
 # FAULTS
 # signoff prints one line for each group of runs (a point, or the samples of
 # a corner) with its figures or with why runs failed, and ends with "Not a
-# sign-off."
-set finished 0
+# sign-off." Each faulty group is kept as the path of its run folder.
+set finished 1
 set faultyGroups {}
-if {[file exists $simLog]} {
-    foreach line [split [read_file $simLog] \n] {
-        if {[string match "Not a sign-off.*" $line]} {
-            set finished 1
+foreach source $sources {
+    lassign $source bench log
+    set ended 0
+    if {[file exists $log]} {
+        foreach line [split [read_file $log] \n] {
+            if {[string match "Not a sign-off.*" $line]} {
+                set ended 1
+            }
+            if {![regexp "^$bench (\\S.*?)( mismatch)?: (.*)\$" $line -> label mismatch text]} {
+                continue
+            }
+            set figureList {^\w+=[^,]*(, \w+=[^,]*)*$}
+            if {![string match "*runs failed:*" $text]
+                    && ([regexp $figureList $text] || [string match "no line*" $text])} {
+                continue
+            }
+            set base [regsub -all {[^\w.+-]} $label _]
+            lappend faultyGroups [list [file join [file rootname $log] spec $bench $base] \
+                [expr {$mismatch ne ""}] $text]
+            puts stderr "failed: $bench $label$mismatch: $text"
         }
-        if {![regexp "^$bench (\\S.*?)( mismatch)?: (.*)\$" $line -> label mismatch text]} {
-            continue
-        }
-        set figureList {^\w+=[^,]*(, \w+=[^,]*)*$}
-        if {![string match "*runs failed:*" $text]
-                && ([regexp $figureList $text] || [string match "no line*" $text])} {
-            continue
-        }
-        set base [regsub -all {[^\w.+-]} $label _]
-        lappend faultyGroups [list $base [expr {$mismatch ne ""}] $text]
-        puts stderr "failed: $bench $label$mismatch: $text"
     }
-}
-if {!$finished} {
-    puts stderr "$simLog does not end in signoff's summary, so the sweep did not finish"
+    if {!$ended} {
+        puts stderr "$log does not end in signoff's summary, so the sweep did not finish"
+        set finished 0
+    }
 }
 
 # A run of a faulty group failed if it is the group's only run, or if its
 # measurement left a complaint in post.log.
 proc failed_in_group {folder} {
     global faultyGroups
-    set name [file tail $folder]
     foreach group $faultyGroups {
         lassign $group base mismatch
-        if {!$mismatch && $name eq $base} {
+        if {!$mismatch && $folder eq $base} {
             return 1
         }
-        if {$mismatch && [string match "${base}_sample_*" $name]} {
+        if {$mismatch && [string match "${base}_sample_*" $folder]} {
             set log [file join $folder post.log]
             if {![file exists $log] || [string match "*not measured*" [read_file $log]]} {
                 return 1
@@ -225,8 +286,9 @@ proc failed_in_group {folder} {
 
 # ROWS
 set limitNames [lmap limit $limits {lindex $limit 0}]
-set derived [expr {$bench eq "startup" ? {pg_edge_us} : {}}]
-set header [list {*}$keys netlist status {*}$figures {*}$derived {*}$limitNames run]
+set derived [expr {[lsearch -index 0 $sources startup] >= 0 ? {pg_edge_us} : {}}]
+set resonances [expr {$kind eq "srf" ? {srf_l1_mhz srf_l2_mhz} : {}}]
+set header [list {*}$keys {*}$resonances netlist status {*}$figures {*}$derived {*}$limitNames run]
 set rows [list [join $header ,]]
 set failures 0
 set misses 0
@@ -241,13 +303,17 @@ foreach point $expected {
         set status failed
         set values [dict create]
         incr failures
-    } elseif {$derived ne ""} {
-        dict set values pg_edge_us [pg_edge_us $folder]
     }
 
+    set bench startup
     set corner [lindex $point 0]
-    if {$kind ne "pg"} {
+    if {$kind eq "srf"} {
+        lassign $point bench corner vdd iload cself
+    } elseif {$kind ne "pg"} {
         lassign $point corner vdd iload
+    }
+    if {$status eq "ok" && $bench eq "startup" && $derived ne ""} {
+        dict set values pg_edge_us [pg_edge_us $folder]
     }
     set checks {}
     foreach limit $limits {
@@ -272,6 +338,11 @@ foreach point $expected {
     }
 
     set row $point
+    if {$kind eq "srf"} {
+        foreach inductance $inductances {
+            lappend row [resonance_mhz $inductance $cself]
+        }
+    }
     lappend row [expr {$folder eq "" ? "" : [netlist_of $folder]}] $status
     foreach figure [list {*}$figures {*}$derived] {
         lappend row [expr {[dict exists $values $figure] ? [dict get $values $figure] : ""}]
