@@ -100,12 +100,13 @@ build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 # The inductors' self-capacitance in pF, the same on L1 and L2. --at sweeps
 # every combination, so each value is its own signoff sim of the start-up,
 # the no-load run and the no-load run at the skewed crossing, each with its
-# log in build/record/srf.
+# log in build/record/srf. run_us=0 keeps the start-up to its own run length
+# (60 us at 150 mV), where rows would add 20 us runs.
 build/record/srf.log: bench/startup.sp bench/noload.sp signoff/crossings.toml $(RECORD_INPUTS)
 	@mkdir -p $(@D)/srf
 	for cself in $(subst $(comma), ,$(RECORD_CSELF)); do \
 		at="--samples 0 --at tank_series=0 --at tank_cs1=$${cself}e-12 --at tank_cs2=$${cself}e-12 -j $(RECORD_JOBS)"; \
-		$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) $$at \
+		$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) --at run_us=0 $$at \
 			--out build/record/srf/startup_$$cself > build/record/srf/startup_$$cself.log 2>&1; \
 		$(SIGNOFF_SIM) noload --corner $(RECORD_CORNERS) --at vdd=$(RECORD_NOLOAD_VDD) $$at \
 			--out build/record/srf/noload_$$cself > build/record/srf/noload_$$cself.log 2>&1; \
