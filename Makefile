@@ -70,7 +70,7 @@ sim: netlist layout
 RECORD_CORNERS := tt,slow_cold,fast_hot
 RECORD_VDD := 0.100,0.125,0.150,0.175,0.200,0.225,0.250
 RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
-RECORD_CSELF := 0,0.5,1,2,3
+RECORD_CSELF := 0,0.1,0.2,0.5,1,2,3
 RECORD_CSELF_VDD := 0.150,0.200
 RECORD_NOLOAD_VDD := 0.250
 RECORD_NOLOAD_SKEW := sf_cold
@@ -99,23 +99,28 @@ build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 
 # The inductors' self-capacitance in pF, the same on L1 and L2. --at sweeps
 # every combination, so each value is its own signoff sim of the start-up,
-# the no-load run and the no-load run at the skewed crossing, each with its
-# log in build/record/srf. run_us=0 keeps the start-up to its own run length
-# (60 us at 150 mV), where rows would add 20 us runs.
-build/record/srf.log: bench/startup.sp bench/noload.sp signoff/crossings.toml $(RECORD_INPUTS)
-	@mkdir -p $(@D)/srf
-	for cself in $(subst $(comma), ,$(RECORD_CSELF)); do \
-		at="--samples 0 --at tank_series=0 --at tank_cs1=$${cself}e-12 --at tank_cs2=$${cself}e-12 -j $(RECORD_JOBS)"; \
-		$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) --at run_us=0 $$at \
-			--out build/record/srf/startup_$$cself > build/record/srf/startup_$$cself.log 2>&1; \
-		$(SIGNOFF_SIM) noload --corner $(RECORD_CORNERS) --at vdd=$(RECORD_NOLOAD_VDD) $$at \
-			--out build/record/srf/noload_$$cself > build/record/srf/noload_$$cself.log 2>&1; \
-		signoff sim signoff/crossings.toml noload --corner $(RECORD_NOLOAD_SKEW) --at vdd=$(RECORD_NOLOAD_VDD) $$at \
-			--out build/record/srf/noload_skew_$$cself > build/record/srf/noload_skew_$$cself.log 2>&1; \
-	done; true
-	cat $(foreach cself,$(subst $(comma), ,$(RECORD_CSELF)),$(@D)/srf/startup_$(cself).log $(@D)/srf/noload_$(cself).log \
-		$(@D)/srf/noload_skew_$(cself).log) > $@.part
+# the no-load run and the no-load run at the skewed crossing, with their logs
+# in build/record/srf and a log of the value written last. run_us=0 keeps the
+# start-up to its own run length (60 us at 150 mV), where rows would add
+# 20 us runs.
+CSELF_LOGS := $(foreach cself,$(subst $(comma), ,$(RECORD_CSELF)),build/record/srf/cself_$(cself).log)
+
+build/record/srf/cself_%.log: bench/startup.sp bench/noload.sp signoff/crossings.toml $(RECORD_INPUTS)
+	@mkdir -p $(@D)
+	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) --at run_us=0 $(CSELF_AT) \
+		--out $(@D)/startup_$* > $(@D)/startup_$*.log 2>&1 || true
+	$(SIGNOFF_SIM) noload --corner $(RECORD_CORNERS) --at vdd=$(RECORD_NOLOAD_VDD) $(CSELF_AT) \
+		--out $(@D)/noload_$* > $(@D)/noload_$*.log 2>&1 || true
+	signoff sim signoff/crossings.toml noload --corner $(RECORD_NOLOAD_SKEW) --at vdd=$(RECORD_NOLOAD_VDD) $(CSELF_AT) \
+		--out $(@D)/noload_skew_$* > $(@D)/noload_skew_$*.log 2>&1 || true
+	cat $(@D)/startup_$*.log $(@D)/noload_$*.log $(@D)/noload_skew_$*.log > $@.part
 	@mv $@.part $@
+
+build/record/srf/cself_%.log: CSELF_AT = --samples 0 --at tank_series=0 --at tank_cs1=$*e-12 --at tank_cs2=$*e-12 \
+	-j $(RECORD_JOBS)
+
+build/record/srf.log: $(CSELF_LOGS)
+	cat $^ > $@
 
 # The thresholds at the static rate and at half of it, to show that the
 # static rate is slow enough.
