@@ -58,20 +58,87 @@ A 60 MHz self-resonance was enough by estimate but not in simulation
    copy of the startup bench with 0.8 pF across each L1 and 0.4 pF across
    each L2 (60 MHz) drew 72 uW at tt and 200 mV, over the 60 uW of
    pin_60uw, and 0.14 pF across L2 alone cut the output from 150 mV at
-   slow_cold to 0.49 V. The tank now takes a self-resonance (srf), and the
-   guideline comes from the recorded sweep below.
+   slow_cold to 0.49 V. The tank now takes each part's self-capacitance
+   (cs1 across L1, cs2 across L2), and the guideline comes from the recorded
+   sweep below.
 
-Inductor self-capacitance takes the slow corner's start-up margin (not fixed)
-   The tank has no self-capacitance. With each part's self-capacitance set
-   for a self-resonance of 100 MHz (0.28 pF across L1, 0.14 pF across L2),
-   the output from 150 mV at slow_cold fell from 0.659 V to 0.309 V and
-   the time to 0.9 V at 200 mV rose from 3.55 us to 5.44 us
-   (make record-srf, record/vout_vs_srf.csv). The capacitance across L2
-   passes the drain straight to the next gate and the gate amplitude falls
-   (0.307 V to 0.280 V at 150 mV). Both limits hold from 200 MHz (rise time
-   3.92 us) and with margin from 250 MHz. The ring was not widened, because
-   pin_60uw has only 4.6 % margin at tt, so the datasheet asks for parts
-   that self-resonate at 250 MHz or more.
+A self-resonance sweep above 100 MHz said nothing about real parts
+   The first sweep set each part's self-capacitance for a self-resonance of
+   100 to 300 MHz, giving L2 half the capacitance of L1, and the datasheet
+   asked for 250 MHz or more. Parts of 9 and 18 uH resonate at about 25 to
+   60 MHz (0.8 to 4.5 pF across L1, 0.4 to 2.3 pF across L2), so the sweep
+   stopped short of every real part. make record-srf now sweeps the
+   capacitance itself, the same on both parts, from 0 to 3 pF
+   (record/vout_vs_cself.csv).
+
+Real parts' self-capacitance breaks either the start-up or the input power (not fixed)
+   The record has two regions. From 0.1 to 0.5 pF the ring builds up more
+   weakly: at slow_cold and 200 mV the output reaches 0.9 V in 4.09 us at
+   0.1 pF, 5.34 us at 0.2 pF and 6.32 us at 0.5 pF (3.35 us without), and
+   at 0.2 pF the output from 150 mV at slow_cold is 0.297 V. In the 0.5 pF
+   run the gate amplitude during the rise is 0.30 to 0.32 V against 0.34 V
+   without, and the output rises at about half the rate. The cause was not
+   isolated. From 1 pF the capacitance lowers the ring frequency (17.9 MHz
+   at 1 pF and 15.0 MHz at 3 pF, tt and 200 mV, against 19.7 MHz) and
+   raises the settled gate amplitude (0.409 V at 1 pF against 0.374 V).
+   The start-up becomes faster (1.96 to 2.38 us at tt, 2.41 to 2.98 us at
+   slow_cold), but the input power at tt and 200 mV rises from 57.1 uW to
+   between 91.6 and 93.0 uW. The output rises only from 1.466 to 1.513 V because it
+   already sits above the clamp's 1 uA level, so the extra power goes into
+   tank loss and clamp current, not into the load. The unloaded output
+   peaks at 1.768 V (sf, 0 C, 2 pF), still under 1.8 V. Every row holds
+   only without self-capacitance.
+
+Holding the rows with real parts (not built)
+   Of the three changes considered, only a limit on the ring's amplitude
+   acts where the record fails at 1 pF and more.
+
+   - Limiting the amplitude once the output is high. pin_60uw is read on
+     the settled output, 1.47 to 1.51 V, about 0.5 V above what vout_1ua
+     and pg need. A detector on vout at about 1.2 V (above pg's rising
+     threshold, under the clamp) that starves the ring devices or lowers
+     their gate bias would act only after rise_4us and start_150mv are
+     decided, so it costs no start-up time. It must bring the settled
+     gate amplitude back to about 0.37 V, the sign-off tank's, and at the
+     lower frequency of large parts a little below that, because the
+     series loss of the parts grows as the frequency falls. Its cost is the
+     detector's supply current from vout, which the supervisor's 150 nA
+     budget (107 nA used at tt) barely holds, a control device in the
+     ring's path that must not drop the input headroom at 150 mV, and the
+     area of both. It also keeps the unloaded output further from 1.8 V.
+   - A node capacitance on every drain and gate, large against the parts'
+     self-capacitance (several pF against 0.5 to 3 pF), would make the
+     spread of parts small, but it lowers the frequency and the tank's
+     impedance in the way the record shows for 2 and 3 pF (14.6 to
+     16.4 MHz, 86 to 100 uW at 200 mV over the corners). Restoring the frequency with smaller
+     inductors lowers the tank impedance further, so the input power rises
+     and the loop gain at slow_cold and 150 mV falls. With pin_60uw at
+     4.9 % margin at tt this cannot be afforded. It would also cost about
+     500 um2 of MIM capacitor per pF on each of the eight nodes (2 fF/um2).
+   - A lower Q or a series resistance asked of the parts lowers the loop
+     gain exactly where the weak region fails (slow_cold, 150 and 200 mV),
+     so it would widen the band of 0.1 to 0.5 pF that fails.
+
+   The weak build-up from 0.1 to 0.5 pF is not helped by an amplitude
+   limit. It needs start-up margin at slow_cold: rise_4us has 0.65 us at
+   0 pF and loses 0.74 us at 0.1 pF and 3 us at 0.5 pF. Widening the
+   ring devices buys it (32 to 36 um moved the rise at slow_cold from 4.06
+   to 3.51 us for 2.3 uW more at tt, "Input power stays above 54 uW at
+   tt"), but about 3 us needs far more width than pin_60uw allows without
+   the amplitude limit. So the change that would hold the rows across real
+   parts is a wider ring for the build-up together with the amplitude
+   limit for the settled power. Its cost is the area of the wider ring and
+   of the limiter, the detector's current from vout, and input power
+   during the build-up, which no row bounds. The 0.1 to 0.5 pF band should
+   be understood first, because a part whose self-resonance lies there
+   fails in the build-up whatever the settled power.
+
+The first self-capacitance record ran every start-up twice
+   signoff sim adds the points of every row of a bench to those of --at, and
+   the rows that read 20 us runs at 150 mV (run_us = 20) doubled the
+   start-up runs of each value, two runs at the same point that
+   tools/record.tcl rejects. The record now passes run_us=0, as make sim
+   does.
 
 Pump and clamp
 --------------

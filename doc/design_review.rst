@@ -266,8 +266,10 @@ One further case was found by the self-resonance sweep made for the datasheet.
        parts
      - None in this release. The ring is sized for rise_4us at slow_cold,
        and a wider ring would cost pin_60uw, which has 4.6 % margin. The
-       datasheet asks for a self-resonance of 250 MHz or more.
-     - make record-srf (startup, extracted core, record/vout_vs_srf.csv):
+       datasheet asked for a self-resonance of 250 MHz or more, which E3
+       withdrew.
+     - The first make record-srf, a self-resonance sweep since replaced by
+       the self-capacitance sweep of E3 (startup, extracted core):
        at 100 MHz 0.309 V from 150 mV and 5.44 us to 0.9 V at slow_cold,
        both missed; at 250 MHz 0.605 V and 3.764 us, both met.
 
@@ -330,8 +332,22 @@ written.
      - Reference alone (DC): -1.62 % at fs, 70 C and +1.45 % at sf, 0 C.
        pg bench: rising threshold 0.841 V at fs, 70 C and 0.874 V at sf,
        0 C.
-   * - E3, E6
-     - Real inductor parts and the stretch rows.
+   * - E3
+     - The self-resonance sweep stopped at 100 MHz, above every real 9 and
+       18 uH part, and gave L2 half of L1's capacitance.
+     - the converter with the parts that a board will carry
+     - The tank takes each part's self-capacitance (cs1, cs2). make
+       record-srf sweeps 0 to 3 pF on both parts; the datasheet states
+       what holds and the design notes the change that would hold the
+       rows (an amplitude limit with a wider ring, not built).
+     - make record-srf (startup at 150 and 200 mV, noload at 250 mV, tt,
+       slow_cold, fast_hot and sf, 0 C, record/vout_vs_cself.csv): every
+       row holds only at 0 pF. rise_4us misses at slow_cold from 0.1 to
+       0.5 pF (4.09 to 6.32 us), start_150mv at 0.2 pF (0.297 V), main_pg
+       at 0.2 and 0.5 pF, and pin_60uw at tt from 0.5 pF (72.0 to
+       93.0 uW). The highest unloaded output is 1.768 V (sf, 0 C, 2 pF).
+   * - E6
+     - The stretch rows.
      - see the findings
      - Not covered yet.
      - None yet.

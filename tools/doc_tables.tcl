@@ -6,8 +6,9 @@
 # tables of figures rather than rows, from the same run of
 # signoff/copstart.toml: "model", the model bench's command.log at each
 # corner, and "supply", the supply bench's post.log at each corner. The name
-# "thresholds" summarises record/pg_thresholds.csv (make record-pg), whose
-# first line names its runs.
+# "thresholds" summarises record/pg_thresholds.csv (make record-pg), and
+# "cself" record/vout_vs_cself.csv (make record-srf); the first line of each
+# record names its runs.
 # Usage: tclsh tools/doc_tables.tcl RUN FILE NAME ...
 
 set tools [file dirname [file normalize [info script]]]
@@ -147,6 +148,60 @@ proc thresholds_table {} {
         "change at $half V/us (mV)" "hysteresis (V)"] $table
 }
 
+# Per self-capacitance and corner: the start-up at 150 and 200 mV, the
+# unloaded output at 250 mV, and the rows of the record that missed.
+proc cself_table {} {
+    set path [file join record vout_vs_cself.csv]
+    if {![file exists $path]} {
+        fail "no record at $path"
+    }
+    set rows [read_record $path]
+    set limitNames {start_150mv rise_4us vout_1ua pin_60uw main_pg pg_one_edge pg_start ref_start vmax_1v8}
+    set cselfs [lsort -unique -real [lmap row $rows {dict get $row cself_pf}]]
+    set present [lsort -unique [lmap row $rows {dict get $row corner}]]
+    set corners {}
+    foreach corner [concat {tt slow_cold fast_hot} $present] {
+        if {$corner in $present && $corner ni $corners} {
+            lappend corners $corner
+        }
+    }
+    set table {}
+    foreach cself $cselfs {
+        foreach corner $corners {
+            set runs [select $rows cself_pf $cself corner $corner]
+            if {[llength $runs] == 0} continue
+            set low [select $runs bench startup vdd_v 0.150]
+            set high [select $runs bench startup vdd_v 0.200]
+            set unloaded [select $runs bench noload]
+            set first [lindex $runs 0]
+            set label [expr {$cself == 0 ? "none" : "$cself pF ([dict get $first srf_l1_mhz], [dict get $first srf_l2_mhz] MHz)"}]
+            set line [list $label $corner]
+            foreach {runList figure} [list $low vout_v $high t09_us $high vout_v $high pin_uw $high pg_v $high pg_edges $unloaded vmax_v] {
+                if {[llength $runList] == 0} {
+                    lappend line ""
+                } elseif {[dict get [lindex $runList 0] status] ne "ok"} {
+                    lappend line failed
+                } else {
+                    lappend line [dict get [lindex $runList 0] $figure]
+                }
+            }
+            set missed {}
+            foreach run $runs {
+                foreach name $limitNames {
+                    if {[dict get $run $name] eq "miss"} {
+                        lappend missed $name
+                    }
+                }
+            }
+            lappend line [expr {[llength $missed] ? [join $missed ", "] : "none"}]
+            lappend table $line
+        }
+    }
+    markdown {"self-capacitance (L1, L2 self-resonance)" corner "150 mV: vout (V)" "200 mV: t09 (us)" \
+        "200 mV: vout (V)" "200 mV: pin (uW)" "200 mV: pg (V)" "200 mV: pg edges" \
+        "250 mV unloaded: vmax (V)" "rows missed"} $table
+}
+
 set run [lindex $argv 0]
 set document [lindex $argv 1]
 set names [lrange $argv 2 end]
@@ -170,6 +225,10 @@ foreach name $names {
         set path "record/pg_thresholds.csv"
         set table [thresholds_table]
         set title "Power-good thresholds over 30 mismatch samples and the nominal run, at the static rate (make record-pg)"
+    } elseif {$name eq "cself"} {
+        set path "record/vout_vs_cself.csv"
+        set table [cself_table]
+        set title "Start-up and unloaded output against the inductors' self-capacitance, the same on every L1 and L2 (make record-srf)"
     } elseif {$name eq "supply"} {
         set path "the supply bench's post.log at each corner in build/signoff/copstart/spec/supply"
         set table [supply_table]

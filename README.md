@@ -314,4 +314,4 @@ The simulations model each inductor with a Q that peaks at 8 at 20 MHz and
 has no self-resonance (the mode rows also run with a tank whose loss is all
 in series, so Q rises to about 13 at the 33 MHz quadrature frequency), with
 1 pF of pad and board on every pin. doc/datasheet.rst gives the Q window
-and the self-resonance that the parts need.
+and what holds with the parts' self-capacitance.
