@@ -71,13 +71,16 @@ sim: netlist layout
 RECORD_CORNERS := tt,slow_cold,fast_hot
 RECORD_VDD := 0.100,0.125,0.150,0.175,0.200,0.225,0.250
 RECORD_LOADS := 0,1e-6,2e-6,4e-6,6e-6,10e-6
-RECORD_SRF := 100e6,150e6,200e6,250e6,300e6
-RECORD_SRF_VDD := 0.150,0.200
+RECORD_CSELF := 0,0.1,0.2,0.5,1,2,3
+RECORD_CSELF_VDD := 0.150,0.200
+RECORD_NOLOAD_VDD := 0.250
+RECORD_NOLOAD_SKEW := sf_cold
 RECORD_SAMPLES := 30
 RECORD_PG_RATES := 0.0005,0.00025
 RECORD_SKEW_CORNERS := fs_hot,sf_cold
 RECORD_POWER_VDD := 0.100,0.150,0.200,0.250
 RECORD_JOBS := 3
+comma := ,
 RECORD_INPUTS := $(SIM_NETLISTS) $(LAYOUTS) signoff/copstart.toml signoff/copstart.limits.toml \
 	$(wildcard spice/*.spice measure/*.tcl)
 SIGNOFF_SIM := signoff sim signoff/copstart.toml
@@ -96,11 +99,30 @@ build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
 	@mv $@.part $@
 
-build/record/srf.log: bench/startup.sp $(RECORD_INPUTS)
+# The inductors' self-capacitance in pF, the same on L1 and L2. --at sweeps
+# every combination, so each value is its own signoff sim of the start-up,
+# the no-load run and the no-load run at the skewed crossing, with their logs
+# in build/record/srf and a log of the value written last. run_us=0 keeps the
+# start-up to its own run length (60 us at 150 mV), where rows would add
+# 20 us runs.
+CSELF_LOGS := $(foreach cself,$(subst $(comma), ,$(RECORD_CSELF)),build/record/srf/cself_$(cself).log)
+
+build/record/srf/cself_%.log: bench/startup.sp bench/noload.sp signoff/crossings.toml $(RECORD_INPUTS)
 	@mkdir -p $(@D)
-	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=$(RECORD_SRF_VDD) --at tank_srf=$(RECORD_SRF) \
-		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/srf > $@.part 2>&1 || true
+	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --at vdd=$(RECORD_CSELF_VDD) --at run_us=0 $(CSELF_AT) \
+		--out $(@D)/startup_$* > $(@D)/startup_$*.log 2>&1 || true
+	$(SIGNOFF_SIM) noload --corner $(RECORD_CORNERS) --at vdd=$(RECORD_NOLOAD_VDD) $(CSELF_AT) \
+		--out $(@D)/noload_$* > $(@D)/noload_$*.log 2>&1 || true
+	signoff sim signoff/crossings.toml noload --corner $(RECORD_NOLOAD_SKEW) --at vdd=$(RECORD_NOLOAD_VDD) $(CSELF_AT) \
+		--out $(@D)/noload_skew_$* > $(@D)/noload_skew_$*.log 2>&1 || true
+	cat $(@D)/startup_$*.log $(@D)/noload_$*.log $(@D)/noload_skew_$*.log > $@.part
 	@mv $@.part $@
+
+build/record/srf/cself_%.log: CSELF_AT = --samples 0 --at tank_series=0 --at tank_cs1=$*e-12 --at tank_cs2=$*e-12 \
+	-j $(RECORD_JOBS)
+
+build/record/srf.log: $(CSELF_LOGS)
+	cat $^ > $@
 
 # The thresholds at the static rate and at half of it, to show that the
 # static rate is slow enough.
@@ -141,7 +163,8 @@ record-model: build/record/model.log
 	tclsh tools/model_sweep.tcl record/model_vs_load.csv build/record/model/spec/model
 
 record-srf: build/record/srf.log
-	tclsh tools/record.tcl srf $< record/vout_vs_srf.csv corners=$(RECORD_CORNERS) vdd=$(RECORD_SRF_VDD) srf=$(RECORD_SRF)
+	tclsh tools/record.tcl srf $< record/vout_vs_cself.csv corners=$(RECORD_CORNERS) skew=$(RECORD_NOLOAD_SKEW) \
+		vdd=$(RECORD_CSELF_VDD) noload_vdd=$(RECORD_NOLOAD_VDD) cself=$(RECORD_CSELF)
 
 record-power: build/record/power.log
 	tclsh tools/power_split.tcl record/power_split.csv build/record/power
