@@ -195,16 +195,17 @@ script in measure/ reads it and prints the figures.
 
 | bench | stimulus and load | figures |
 |---|---|---|
-| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, cout (5 pF) and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us below 175 mV, or run_us; tank_series = 1 selects the series-loss tank, and tank_srf gives the inductors a self-resonance (none by default) | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vout_after_pg_v, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
+| startup | generator step to vdd in 100 ns through 5 ohm, die and tank, cout (5 pF) and a sink of iload (1 uA) on vout, 6 pF on pg; 20 us, 60 us below 175 mV, or run_us; tank_series = 1 selects the series-loss tank, and tank_cs1 and tank_cs2 give each L1 and each L2 a self-capacitance (none by default) | t09_us, vout_v, pin_uw, pce_pct, pg_v, pg_rise_v, pg_edges, pg_under_080_us, vout_after_pg_v, vref_err_pct, phase_deg, amplitude_v, frequency_mhz |
 | brownout | as startup at vdd, settled with pg high, then at 25 us a load step from 1 to 10 uA for 15 us (event = 1) or the generator at half for 20 us (event = 2), and 25 us to recover | dead_us (pin above 0.3 V while vout is under vfall, 0.75 V), recovered, vout_min_v, pg_before |
 | supply | reference and pgcomp, vout raised to 1.0 V in 10 us through 1 kohm and held for 300 us | supply_na (mean of the last 20 us), pg_high |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
-| noload | as startup at 250 mV with no load, 30 us | vmax_v, vend_v |
+| noload | as startup at 250 mV with no load, 30 us (tank_cs1 and tank_cs2 as in startup) | vmax_v, vend_v |
 | pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, held 30 us, then across the window, up to 0.97 V and down to 0.68 V at rate (0.0005 V/us) with faster legs outside the thresholds (static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate; ramp > 0 ramps from zero at that rate; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
 | pump | pump alone, 30 MHz sine gates of 0.4 V through 100 ohm, 1.17 uA out | step1_v to step9_v, stage_min_v, vout_v |
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
 | esro | every gate and drain held at the input | stage_ua |
+| power | as startup for 20 us, with a zero-volt sense source on every pin between tank, ring, pump, clamp and supervisor; run only by make record-power through record/power.toml | pin_uw, tank_uw, ring_uw, pump_loss_uw, clamp_uw, supervisor_uw, load_uw, vout_v, gate_amplitude_v, pce_pct (means over 16 to 20 us) |
 | model | command bench (model/bench.tcl), described below | vout_err_pct, vout_model_v, vout_transistor_v, isat_pa, n_ideal, va_gate_v, f_core_mhz, f_model_mhz, oscillating, divide, c_pump_pf, c_gate_pf, gm_us, gmd_us, i_clamp_model_ua, i_loads_model_ua |
 | diode | command bench (model/bench.tcl diode): the model bench's pump diode sweep and fit alone, so that the diode rows and their fault do not rerun the converter | isat_pa, n_ideal |
 
@@ -351,3 +352,19 @@ has no self-resonance (the mode rows also run with a tank whose loss is all
 in series, so Q rises to about 13 at the 33 MHz quadrature frequency), with
 1 pF of pad and board on every pin. doc/datasheet.rst gives the Q window
 and what holds with the parts' self-capacitance.
+
+The locked rows are judged with that tank, and they hold with real parts
+only as far as the self-capacitance record shows (make record-srf,
+record/vout_vs_cself.csv, 2026-12-24, extracted core, the same capacitance
+across every L1 and L2 from 0 to 3 pF at tt, slow_cold and fast_hot, the
+unloaded output also at sf, 0 C). Every row holds only at 0 pF. From 0.1
+to 0.5 pF (self-resonance of L1 168 to 75 MHz) the ring builds up too
+weakly at slow_cold: 0.9 V at 200 mV takes 4.09 to 6.32 us against 4 us.
+From 0.5 pF the input at tt and 200 mV is 72 to 93 uW against 60 uW,
+though the start-up rows hold again from 1 pF. Real 9 and 18 uH parts
+(0.8 to 4.5 pF across L1, 0.4 to 2.3 pF across L2, self-resonance about
+25 to 60 MHz) therefore start the converter at every corner from 1 pF up,
+but draw more than pin_60uw allows; no real part meets every row. The
+1.8 V ceiling holds at every value (1.768 V at sf, 0 C and 2 pF).
+doc/design_notes.rst says which change would hold the rows (an amplitude
+limit on the ring once the output is high, with a wider ring), not built.
