@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] model run.tcl]
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 # Usage: tclsh tools/model_sweep.tcl OUTPUT BENCHFOLDER
 # BENCHFOLDER holds the model bench's runs, one folder a corner, each with
@@ -48,10 +49,9 @@ foreach corner $corners {
 }
 file delete -force $scratch
 
-set handle [open $output w]
-puts $handle "# written by make record-model (tools/model_sweep.tcl) from the model bench runs of\
-    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] in $benchFolder"
-puts $handle "# bench_vout_transistor_v, bench_vout_err_pct and model_8pct are the model bench's own figures at 1 uA"
-puts $handle "corner,iload_ua,vout_model_v,i_clamp_ua,i_loads_ua,oscillating,bench_vout_transistor_v,bench_vout_err_pct,model_8pct,run"
-puts $handle [join $rows \n]
-close $handle
+write_record $output [list \
+    "written by make record-model (tools/model_sweep.tcl) from the model bench runs of\
+    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] in $benchFolder" \
+    "bench_vout_transistor_v, bench_vout_err_pct and model_8pct are the model bench's own figures at 1 uA"] \
+    "corner,iload_ua,vout_model_v,i_clamp_ua,i_loads_ua,oscillating,bench_vout_transistor_v,bench_vout_err_pct,model_8pct,run" \
+    $rows

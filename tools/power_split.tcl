@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] model run.tcl]
+source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 # Usage: tclsh tools/power_split.tcl OUTPUT RUNFOLDER
 # Collects the power bench's split (bench/power.sp) from each run folder of
@@ -37,10 +38,8 @@ foreach folder $folders {
     }
     lappend rows [join $row ,]
 }
-set handle [open $output w]
-puts $handle "# written by make record-power (tools/power_split.tcl) from the signoff sim runs of\
-    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] in $runFolder"
-puts $handle "# means over 16 to 20 us of the start-up at 1 uA; tank = input less ring and pump inputs"
-puts $handle "corner,vdd_v,[join $names ,]"
-puts $handle [join $rows \n]
-close $handle
+write_record $output [list \
+    "written by make record-power (tools/power_split.tcl) from the signoff sim runs of\
+    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] in $runFolder" \
+    "means over 16 to 20 us of the start-up at 1 uA; tank = input less ring and pump inputs"] \
+    "corner,vdd_v,[join $names ,]" $rows

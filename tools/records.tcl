@@ -35,3 +35,15 @@ proc select {rows args} {
         set row
     }
 }
+
+# Writes a record: its comment lines (each given without the "# "), the
+# header and one line a row, all already joined with commas.
+proc write_record {path comments header rows} {
+    set stream [open $path w]
+    foreach comment $comments {
+        puts $stream "# $comment"
+    }
+    puts $stream $header
+    puts $stream [join $rows \n]
+    close $stream
+}

@@ -96,10 +96,8 @@ foreach amplitude {0.377 0.35 0.33 0.31 0.29 0.27} {
 }
 file delete -force $scratch
 
-set handle [open $output w]
-puts $handle "# written by make record-stretch (tools/stretch_model.tcl) on\
-    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the model parameters in $parametersPath"
-puts $handle "# required: gate amplitude for 0.30 V at 1 uA from 100 mV; at_100mv and at_200mv: the model's output at the given amplitude"
-puts $handle "table,stages,isat_factor,isat_pa,vin_v,gate_amplitude_v,vout_model_v,i_clamp_ua,pin_pump_uw"
-puts $handle [join $rows \n]
-close $handle
+write_record $output [list \
+    "written by make record-stretch (tools/stretch_model.tcl) on\
+    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the model parameters in $parametersPath" \
+    "required: gate amplitude for 0.30 V at 1 uA from 100 mV; at_100mv and at_200mv: the model's output at the given amplitude"] \
+    "table,stages,isat_factor,isat_pa,vin_v,gate_amplitude_v,vout_model_v,i_clamp_ua,pin_pump_uw" $rows
