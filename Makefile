@@ -146,9 +146,9 @@ build/record/model.log: model/bench.tcl model/fit.tcl model/run.tcl $(MODEL_SOUR
 
 # The start-up's power split at tt (bench/power.sp), through a configuration
 # that adds that bench to the sign-off one and stays out of CI.
-build/record/power.log: bench/power.sp record/power.toml $(RECORD_INPUTS)
+build/record/power.log: bench/power.sp signoff/record/power.toml $(RECORD_INPUTS)
 	@mkdir -p $(@D)
-	signoff sim record/power.toml power --corner tt --samples 0 --at vdd=$(RECORD_POWER_VDD) \
+	signoff sim signoff/record/power.toml power --corner tt --samples 0 --at vdd=$(RECORD_POWER_VDD) \
 		-j $(RECORD_JOBS) --out build/record/power > $@.part 2>&1 || true
 	@mv $@.part $@
 

@@ -205,7 +205,7 @@ script in measure/ reads it and prints the figures.
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
 | esro | every gate and drain held at the input | stage_ua |
-| power | as startup for 20 us, with a zero-volt sense source on every pin between tank, ring, pump, clamp and supervisor; run only by make record-power through record/power.toml | pin_uw, tank_uw, ring_uw, pump_loss_uw, clamp_uw, supervisor_uw, load_uw, vout_v, gate_amplitude_v, pce_pct (means over 16 to 20 us) |
+| power | as startup for 20 us, with a zero-volt sense source on every pin between tank, ring, pump, clamp and supervisor; run only by make record-power through signoff/record/power.toml | pin_uw, tank_uw, ring_uw, pump_loss_uw, clamp_uw, supervisor_uw, load_uw, vout_v, gate_amplitude_v, pce_pct (means over 16 to 20 us) |
 | model | command bench (model/bench.tcl), described below | vout_err_pct, vout_model_v, vout_transistor_v, isat_pa, n_ideal, va_gate_v, f_core_mhz, f_model_mhz, oscillating, divide, c_pump_pf, c_gate_pf, gm_us, gmd_us, i_clamp_model_ua, i_loads_model_ua |
 | diode | command bench (model/bench.tcl diode): the model bench's pump diode sweep and fit alone, so that the diode rows and their fault do not rerun the converter | isat_pa, n_ideal |
 
@@ -298,8 +298,8 @@ at the three corners, whose fitted model is then swept against load
 to record/*.csv, keep the runs that miss a limit, and fail the target when a
 run failed. `make record-power` runs bench/power.sp, the start-up with a
 sense source on every pin between tank, ring, pump, clamp and supervisor,
-at tt and 100 to 250 mV through record/power.toml, which adds that bench
-to the sign-off configuration and which CI does not run (2 minutes);
+at tt and 100 to 250 mV through signoff/record/power.toml, which adds that
+bench to the sign-off configuration and which CI does not run (2 minutes);
 tools/power_split.tcl writes record/power_split.csv and fails on a run that
 printed no split. `make record-stretch` evaluates the model
 (tools/stretch_model.tcl) with the parameters that the model bench fitted
