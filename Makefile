@@ -90,13 +90,13 @@ record: record-vin record-load record-pg record-model record-srf record-power re
 build/record/vin.log: bench/startup.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
 	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=$(RECORD_VDD) \
-		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/vin > $@.part 2>&1 || true
+		--at tank_series=0 --at run_us=0 -j $(RECORD_JOBS) --out build/record/vin > $@.part 2>&1 || true
 	@mv $@.part $@
 
 build/record/load.log: bench/startup.sp $(RECORD_INPUTS)
 	@mkdir -p $(@D)
 	$(SIGNOFF_SIM) startup --corner $(RECORD_CORNERS) --samples 0 --at vdd=0.2 --at iload=$(RECORD_LOADS) \
-		--at tank_series=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
+		--at tank_series=0 --at run_us=0 -j $(RECORD_JOBS) --out build/record/load > $@.part 2>&1 || true
 	@mv $@.part $@
 
 # The inductors' self-capacitance in pF, the same on L1 and L2. --at sweeps

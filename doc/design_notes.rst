@@ -138,7 +138,9 @@ The first self-capacitance record ran every start-up twice
    the rows that read 20 us runs at 150 mV (run_us = 20) doubled the
    start-up runs of each value, two runs at the same point that
    tools/record.tcl rejects. The record now passes run_us=0, as make sim
-   does.
+   does. The input and load records met the same doubling when they were
+   rerun for the present supervisor (42 runs for 21 points, stopped) and
+   pass run_us=0 too.
 
 Pump and clamp
 --------------
@@ -640,10 +642,11 @@ A plain line through ln(id) missed the diode's Isat by 15 %
 
 The model reads far high above 2 uA of load (not fixed)
    Swept against load with the parameters of its 1 uA fit, the model gave
-   1.05 to 1.15 V at 4 uA against 0.38 to 0.73 V from the transistors, and
-   0.69 to 0.74 V at 6 uA against 0.03 to 0.11 V (record/model_vs_load.csv
-   against record/vout_vs_load.csv). A heavier pump load lowers the gate
-   amplitude (0.373 V at 1 uA to 0.327 V at 6 uA at tt), and the output
+   1.10 to 1.27 V at 4 uA against 0.39 to 0.87 V from the transistors, and
+   0.71 to 0.82 V at 6 uA against 0.03 to 0.11 V (record/model_vs_load.csv
+   against record/vout_vs_load.csv, both rerun on 2026-12-24 with the
+   present supervisor). A heavier pump load lowers the gate
+   amplitude (0.374 V at 1 uA to 0.327 V at 6 uA at tt), and the output
    moves by about 14 times that change, while the model keeps the
    amplitude of its fitting run. The ring model gives no amplitude, so the
    datasheet limits the model to loads near 1 uA.

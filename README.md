@@ -287,14 +287,15 @@ make plot-pg   # the pg thresholds' record and doc/plot_pg.png alone
 
 `make test-measure` runs only the tcltest suites of the measurement scripts
 and of the diode fit (model/fit.tcl).
-`make record` runs four sweeps with `signoff sim` outside CI, three
+`make record` runs every sweep below with `signoff sim` outside CI, three
 simulations at a time: the start-up of the extracted core against input at
-the three corners (7 minutes), against load at 200 mV (4 minutes), the pg
-thresholds over 30 mismatch samples a corner at 0.0005 and 0.00025 V/us and
-at fs, 70 C and sf, 0 C (20 minutes with five runs at a time), and the
-model bench
-at the three corners, whose fitted model is then swept against load
-(2 minutes). tools/record.tcl and tools/model_sweep.tcl write one row per run
+the three corners (about 10 minutes at six runs at a time), against load
+at 200 mV (4 minutes), the pg thresholds over 30 mismatch samples a corner
+at 0.0005 and 0.00025 V/us and at fs, 70 C and sf, 0 C (20 minutes with
+five runs at a time), the start-up and the unloaded output against the
+inductors' self-capacitance (make record-srf, about an hour), and the
+model bench at the three corners, whose fitted model is then swept
+against load (2 minutes). tools/record.tcl and tools/model_sweep.tcl write one row per run
 to record/*.csv, keep the runs that miss a limit, and fail the target when a
 run failed. `make record-power` runs bench/power.sp, the start-up with a
 sense source on every pin between tank, ring, pump, clamp and supervisor,
@@ -306,13 +307,12 @@ printed no split. `make record-stretch` evaluates the model
 at tt: the gate amplitude that gives 0.30 V at 1 uA from 100 mV for 7 to
 13 stages and one to ten times the saturation current, the output at the
 ring's measured 100 mV amplitude, and the pump at 200 mV for smaller
-amplitudes (about 10 minutes). `make plots` draws the datasheet's curves (doc/datasheet.rst)
-from those records and their raw files. record/pg_thresholds*.csv and
-doc/plot_pg.png are from the present design; the other records and plots
-in record/ and doc/ were made before the supervisor was brought within its
-current budget and have not been rerun since. The start-up with the present
-supervisor draws about 0.4 uA less from vout at tt, so the output curves at
-1 uA and low input sit somewhat higher than recorded.
+amplitudes (about 10 minutes). `make plots` draws the datasheet's curves
+(doc/datasheet.rst) from those records and their raw files. Every record and plot in record/
+and doc/ is from the present design: record/pg_thresholds*.csv and
+doc/plot_pg.png from make record-pg on the tree of ac7b6c5, the
+self-capacitance record from make record-srf, and the others rerun on
+2026-12-24 on the circuit of deba630.
 `tclsh tools/doc_tables.tcl RUN FILE NAME ...` copies the row tables of
 a `signoff run` (build/signoff/NAME/spec/table.md, for copstart, crossings
 and core) into FILE, README.md under "Results" and doc/datasheet.rst under
