@@ -149,14 +149,22 @@ proc thresholds_table {} {
 }
 
 # Per self-capacitance and corner: the start-up at 150 and 200 mV, the
-# unloaded output at 250 mV, and the rows of the record that missed.
+# unloaded output at 250 mV, and the rows of the record that missed. The
+# rows are the record's columns that hold only pass, miss or nothing, as
+# tools/record.tcl writes its limits.
 proc cself_table {} {
     set path [file join record vout_vs_cself.csv]
     if {![file exists $path]} {
         fail "no record at $path"
     }
     set rows [read_record $path]
-    set limitNames {start_150mv rise_4us vout_1ua pin_60uw main_pg pg_one_edge pg_start ref_start vmax_1v8}
+    set limitNames {}
+    foreach name [dict keys [lindex $rows 0]] {
+        set filled [lsearch -all -inline -not -exact [lmap row $rows {dict get $row $name}] {}]
+        if {[llength $filled] && [lsearch -not -regexp $filled {^(pass|miss)$}] < 0} {
+            lappend limitNames $name
+        }
+    }
     set cselfs [lsort -unique -real [lmap row $rows {dict get $row cself_pf}]]
     set present [lsort -unique [lmap row $rows {dict get $row corner}]]
     set corners {}

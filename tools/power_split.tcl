@@ -22,12 +22,11 @@ foreach folder $folders {
         puts stderr "$folder: no corner and input in its name"
         exit 1
     }
-    if {[catch {open [file join $folder run.log]} handle]} {
+    if {[catch {read_file [file join $folder run.log]} text]} {
         puts stderr "$folder: no run.log"
         exit 1
     }
-    set figures [model::figures [read $handle]]
-    close $handle
+    set figures [model::figures $text]
     set row [list $corner [format %.3f $vdd]]
     foreach name $names {
         if {![dict exists $figures $name]} {

@@ -127,6 +127,7 @@ set inductances {9e-6 18e-6}
 # The pg edge is measured here from the raw file, because the bench prints
 # no figure for it: 10 to 90 % of the output on pg's first rise, with the
 # output floored as the bench's own pg figures take it.
+source [file join $root tools records.tcl]
 source [file join $root measure raw.tcl]
 source [file join $root measure wave.tcl]
 
@@ -149,13 +150,6 @@ proc pg_edge_us {folder} {
 }
 
 # RUN FOLDERS
-proc read_file {path} {
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
 # The corner begins the folder's name, and the conditions come from the
 # .param lines that signoff appends after the deck (the last one wins).
 proc run_key {folder kind bench corners} {
