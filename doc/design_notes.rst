@@ -725,6 +725,19 @@ What 5 % at 200 mV allows (not met)
    needs the ring's present strength to reach 0.9 V within 4 us, and a
    slower ring with larger parts misses it (attempts 2 and 3).
 
+Six attempts at the stretch rows broke locked rows (not adopted)
+   Each was a start-up sweep at tt, slow_cold and fast_hot and 100, 150 and
+   200 mV on the extracted core (doc/attempts/). L2/L1 = 3 and pump diodes
+   three times wider raised the input at tt and 200 mV to 72.2 and
+   60.46 uW (pin_60uw), because the stronger swing at 200 mV goes into tank
+   and clamp loss; diodes seven times wider cut the pump nodes' swing to
+   0.59 of the gates' and start_150mv to 0.233 V at slow_cold. Twice and
+   four times the inductance, and four times with 24 um ring devices,
+   lowered the input to 46.5, 37.9 and 33.2 uW (3.13, 3.80 and 4.23 %),
+   but the slower ring missed rise_4us at slow_cold (4.017 and 5.95 us) or
+   pg at 150 mV at tt. Fix: none; the circuit stays as it was, and both
+   stretch rows stand in signoff/pending with their records.
+
 Supervisor within budget, off vref, valid down to a dead rail
 -------------------------------------------------------------
 
