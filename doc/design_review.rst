@@ -424,8 +424,9 @@ given. The sign-off figures of every row are in README.md.
        1498 s at bf78b3e, against 1798 s at c9b3e16; 1626 s at e37e8f7
        and 1748 s at 1bacf30 (copstart spec 1403 and 1483 s, crossings
        spec 140 and 178 s), the tank now with zero self-capacitance
-       parameters, with the figures of deba630 and the same benches, so the
-       rise is the machine's spread, 2 minutes under the 30 minute aim.
+       parameters, with the figures of deba630 and no bench or run added;
+       the cause of the rise was not measured. 1748 s is 52 s under the
+       30 minute aim.
        make sim now runs beside
        the tests once the netlists and layouts are built. res_xhigh_po's
        behavioural model doubles every die-level run (design notes).
