@@ -5,9 +5,11 @@ pg bench: reference and pgcomp on a slow vout ramp
 * ramps up to 1.05 V at rate (V/us), holds, and ramps down to 0.5 V. The
 * default rate is slow enough that the thresholds are static.
 * static = 1 (the default): as ramp = 0, but vout holds 0.7 V for settle so
-* that the reference settles, then crosses the threshold window only: up at
-* four times rate to 0.79 V, at rate to 0.97 V, down at four times rate to
-* 0.84 V and at rate to 0.68 V, with time steps of up to 100 ns. The fast
+* that the reference settles, then crosses the threshold window only, driven
+* through 1 kohm so that the pin's charging current (up to 1.6 uA through the
+* pull-up) moves vout by under 2 mV where the thresholds are read: up at
+* four times rate to 0.79 V, at rate to 1.0 V, down at four times rate to
+* 0.87 V and at rate to 0.68 V, with time steps of up to 100 ns. The fast
 * legs end at least 27 mV short of every threshold seen, more than five of
 * the comparator's 10 us lags at rate. Halving rate moves each threshold
 * by the change that record/pg_thresholds.csv gives (make record-pg). A DC
@@ -30,9 +32,9 @@ pg bench: reference and pgcomp on a slow vout ramp
 .param tdown = {tup + 5u + 0.55 / slope}
 .param settle = 30u
 .param wlow = {settle + 0.09 / (4 * slope)}
-.param wup = {wlow + 0.18 / slope}
+.param wup = {wlow + 0.21 / slope}
 .param whigh = {wup + 5u + 0.13 / (4 * slope)}
-.param wdown = {whigh + 0.16 / slope}
+.param wdown = {whigh + 0.19 / slope}
 .param trise = {ramp > 0 ? 1.05 / (ramp * 1e6) : 1u}
 .param tdip = 40u
 .param stop = {weak > 0.5 ? 60u : dip > 0.5 ? tdip + 28u : ramp > 0 ? trise + 30u : static > 0.5 ? wdown + 1u : tdown + 1u}
@@ -42,14 +44,14 @@ pg bench: reference and pgcomp on a slow vout ramp
 
 * STIMULUS
 vslow slow 0 pwl(0 0 0.3u 0.7 {tup} 1.05 {tup + 5u} 1.05 {tdown} 0.5)
-vwindow window 0 pwl(0 0 0.3u 0.7 {settle} 0.7 {wlow} 0.79 {wup} 0.97 {wup + 5u} 0.97 {whigh} 0.84
+vwindow window 0 pwl(0 0 0.3u 0.7 {settle} 0.7 {wlow} 0.79 {wup} 1.0 {wup + 5u} 1.0 {whigh} 0.87
 + {wdown} 0.68)
 vfast fast 0 pwl(0 0 {trise} 1.05)
 vstep step 0 pwl(0 0 3u 1.25)
 vdip dipped 0 pwl(0 0 2u 1.4 {tdip} 1.4 {tdip + 0.55u} 0.85 {tdip + 2.55u} 0.85 {tdip + 3.1u} 1.4)
 bsource source 0 v = {weak} > 0.5 ? v(step) : {dip} > 0.5 ? v(dipped) : {ramp} > 0 ? v(fast) :
 + {static} > 0.5 ? v(window) : v(slow)
-rsource source vout {weak > 0.5 ? 200k : dip > 0.5 ? 10k : 100k}
+rsource source vout {weak > 0.5 ? 200k : dip > 0.5 ? 10k : ramp > 0 ? 100k : static > 0.5 ? 1k : 100k}
 cout vout 0 5p
 vload vout load 0
 bload load 0 i = {weak} * 1u * tanh(max(v(load), 0) / 25m)
