@@ -28,17 +28,17 @@ C {lab_pin.sym} 980 0 0 0 {name=l9 lab=vss}
 T {Pad pull-up, about 0.85 Mohm. From a 1.39 V output it takes the 6 pF pin past 70 % of vout in about 6 us and draws at most 1.6 uA, within the pump's spare current at 200 mV, so vout stays far above the falling threshold.} 1050 -60 0 0 0.2 0.2 {}
 T {TAP SELECT} -40 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 220 0 0 {name=MN1 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l10 lab=tap[19]}
+C {lab_pin.sym} 20 190 0 1 {name=l10 lab=tap[20]}
 C {lab_pin.sym} -20 220 0 0 {name=l11 lab=pgb}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=sense}
 C {lab_pin.sym} 20 220 0 1 {name=l13 lab=vss}
-T {Rising tap 19 of 48 while pg is low, which centres the static rising threshold near 0.875 V over the five corners. Native, so it passes 0.36 V with 0.7 V on its gate.} 50 160 0 0 0.2 0.2 {}
+T {Rising tap 20 of 48 while pg is low. The comparator trips where the tap meets vref, so it decides at vref times 2.4, about 0.87 V at tt, with about 14 mV sigma of mismatch. Native, so it passes 0.36 V with 0.7 V on its gate.} 50 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 220 0 0 {name=MN2 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 520 190 0 1 {name=l14 lab=tap[22]}
 C {lab_pin.sym} 480 220 0 0 {name=l15 lab=pgi}
 C {lab_pin.sym} 520 250 0 1 {name=l16 lab=sense}
 C {lab_pin.sym} 520 220 0 1 {name=l17 lab=vss}
-T {Falling tap 22 of 48 while pg is high (0.76 to 0.78 V static, 100 to 120 mV of hysteresis), high enough that a brown-out is seen early.} 550 160 0 0 0.2 0.2 {}
+T {Falling tap 22 of 48 while pg is high, so the comparator falls at vref times 2.18 (0.77 to 0.79 V static over the corners), about 90 mV under the rising decision and high enough that a brown-out is seen early.} 550 160 0 0 0.2 0.2 {}
 T {BIAS} -40 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MN20[4:0] L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l18 lab=biasn}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 20 1790 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l113 lab=vss}
 T {A brown-out clears the hold, so pg waits for ready again.} 50 1700 0 0 0.2 0.2 {}
 T {PAD} -40 1890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1980 0 0 {name=MP11 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MP11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 1 {name=l114 lab=pull}
 C {lab_pin.sym} -20 1980 0 0 {name=l115 lab=pgb}
 C {lab_pin.sym} 20 1950 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 20 1980 0 1 {name=l117 lab=vdd}
-T {Pad pull-up switch. L 2 keeps its leakage at fs and 70 C near 1 nA.} 50 1920 0 0 0.2 0.2 {}
+T {Pad pull-up switch, regular Vt. Near 0.9 V of vout it passes only a few tenths of a uA, about what the pump spares at 150 mV, so charging the pin does not pull vout under 0.80 V there. From 1.2 V up it passes several uA and RPU sets the rise. Leaks about 1 pA at fs and 70 C.} 50 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1980 0 0 {name=MN11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1950 0 1 {name=l118 lab=pg}
 C {lab_pin.sym} 480 1980 0 0 {name=l119 lab=pgb}
