@@ -10,9 +10,9 @@ copstart brown-out: the output pulled down with power-good high
 * have risen again after the output recovers.
 * event = 1: the load steps from 1 to 10 uA for 15 us and back.
 * event = 2: the generator drops to half of vdd for 20 us and back.
-* vfall is the falling threshold against which the pin is judged: the
-* lowest static falling threshold of pgcomp over tt, slow_cold, fast_hot,
-* fs, 70 C and sf, 0 C (0.757 V at fast_hot, nominal), rounded down.
+* vfall is the falling threshold against which the pin is judged, under
+* the lowest static falling threshold of pgcomp over tt, slow_cold,
+* fast_hot, fs, 70 C and sf, 0 C (0.773 V at fast_hot, nominal).
 .param event = 1
 .param vfall = 0.75
 .param start = 25u

@@ -243,72 +243,76 @@ Power-good
 ----------
 
 ``signoff sim signoff/record/crossings.toml pg``: reference and pgcomp on
-the 0.01 V/us ramp, nominal, run after the power-good rework.
+the static window of the pg bench (0.0005 V/us, vout driven through
+1 kohm), nominal, run on the tree of ee5e4a0. "rise" is where the pin
+crosses half of vout, "decision" where the comparator turns.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - rise (V)
+     - decision (V)
      - fall (V)
      - hysteresis (V)
      - reference error at ready (%)
    * - ss_hot
-     - 0.840
-     - 0.671
-     - 0.169
-     - 0.62
+     - 0.892
+     - 0.890
+     - 0.802
+     - 0.089
+     - 0.18
    * - ff_cold
-     - 0.889
-     - 0.737
-     - 0.152
-     - 0.02
-   * - ff_hot_150mv
+     - 0.871
      - 0.852
-     - 0.707
-     - 0.145
-     - 0.44
+     - 0.768
+     - 0.102
+     - 0.28
+   * - ff_hot_150mv
+     - 0.860
+     - 0.858
+     - 0.773
+     - 0.087
+     - 0.31
    * - ss_cold_low_rc
-     - 0.864
-     - 0.697
-     - 0.167
-     - 0.37
+     - 0.897
+     - 0.874
+     - 0.787
+     - 0.109
+     - 0.09
    * - ff_hot_high_rc
-     - 0.857
-     - 0.708
-     - 0.149
-     - 0.34
+     - 0.860
+     - 0.858
+     - 0.773
+     - 0.087
+     - 0.35
    * - sf_cold
-     - 0.937
-     - 0.795
-     - 0.142
-     - 0.45
+     - 0.914
+     - 0.879
+     - 0.790
+     - 0.125
+     - 1.34
    * - fs_hot
-     - 0.708
-     - 0.635
-     - 0.073
-     - 0.16
+     - 0.861
+     - 0.859
+     - 0.775
+     - 0.086
+     - 0.10
 
-At fs_hot pg rises at 0.708 V, under the 0.80 V of the specification, and at
-sf_cold at 0.937 V, 13 mV under the top of the window. The kit's fs set moves
-the natives that set the reference current by 43 mV and the reference's LVT
-diode by 27 mV, so vref reads 0.258 V at fs and 70 C against 0.285 V at tt
-and 27 C (DC operating point of the reference alone at vdd = 1.0 V), which
-alone puts the rising threshold near 0.79 V by scaling. The 0.708 V is
-lower still, because pg trips just after the bench's fast step to 0.7 V
-(the hysteresis reads only 73 mV there). Three changes of the vref diode
-were tried on the reference alone, with its DC operating point at tt, ss, ff,
-fs and sf and at 0, 27 and 70 C:
+Every crossing keeps the rising threshold inside 0.80 to 0.95 V with at
+least 86 mV of hysteresis. At 0 C the pad pull-up switch passes little
+current near 0.9 V of output, so the pin reaches half of vout 18 to 35 mV
+of output after the decision (ff_cold, ss_cold_low_rc, sf_cold). sf_cold
+gives the highest rise and fs_hot the lowest, and both are rows of
+signoff/crossings.toml. ss at 70 C with high R and C is held there over 30
+mismatch samples (row pg_rise_ss_hot_mm: 0.855 to 0.922 V, signoff sim on
+the tree of ee5e4a0).
 
-- a regular nfet_01v8 diode in place of the LVT one (W = 16.5 and 40 um):
-  vref still falls 9.8 % from tt, 27 C to fs, 70 C and rises 8.1 % at sf,
-  0 C, because both nmos types move by 27 mV there;
-- a pfet_01v8_lvt diode (W = 2 to 30 um): vref falls to 0.05 to 0.14 V at
-  fs, because the fast pfet and the slow natives then add;
-- a pfet_01v8_lvt at zero VGS beside the native stack, to add current at
-  fs: negligible at L = 8 um, and at W = 20 um, L = 0.5 um it lifts vref to
-  0.351 V at fs, 70 C and 0.295 V at ff, 70 C, so its current swings too
-  far with the corner to trim the skew.
-
-None was taken, and the row pg_rise_skew in signoff/crossings.toml stays
-listed in signoff/pending.
+With mismatch at fs_hot, ready never rises in 13 of 30 samples, so pg
+stays low across the whole window (``signoff sim signoff/crossings.toml pg
+--corner fs_hot --samples 30`` on the tree of ee5e4a0, listed in
+signoff/pending as ready_fs_hot_mm). In those samples noroom stays at 0.6
+to 0.7 V with room about 20 mV under vdd, which points to the leakage of
+MPN, a fast PMOS at 70 C, outrunning MNN's one bias unit, a slow NMOS; the
+two currents were not measured. No row runs fs, 70 C with mismatch, and no
+change has been tried.

@@ -1272,8 +1272,13 @@ ready released below the comparator's headroom level
    A PMOS that compares room with vdd cannot place noroom's level both
    above half of vout at slow_cold and below room's high level at fast_hot,
    and a ratioed inverter that can costs the start-up at slow_cold. The
-   row ready_headroom_mm stays in signoff/pending with its best figure
-   (-0.0005 V) and the records doc/attempts/ready_headroom_mm_1.rst to _3.rst.
+   row ready_headroom_mm stood in signoff/pending with its best figure
+   (-0.0005 V) and the records doc/attempts/ready_headroom_mm_1.rst to
+   _3.rst until the rising tap moved to 20 (entry "pg rose over 0.95 V
+   under mismatch" below). With the earlier decision the eight samples read
+   0.0099 to 0.1061 V and the row is met; over 30 samples at slow_cold three
+   still read under zero, down to -0.0019 V (pg bench, signoff sim on the
+   tree of ee5e4a0).
 
 A start-up sample failed in the operating point
    In the clean-clone CI run of 7f74796 mismatch sample 4 at slow_cold
@@ -1300,3 +1305,25 @@ The pg record took in the dip case
    two runs at one key (fast_hot, 0.0005 V/us, nominal): the pg sweep
    passed weak = 0 and ramp = 0 but not dip = 0, so signoff sim also ran
    the dip rows' point. Both record sweeps now pass dip = 0.
+
+pg rose over 0.95 V under mismatch
+   The pg bench drove vout through 100 kohm, and charging the 6 pF pin
+   through the pull-up sagged vout by 43 to 46 mV before the pin crossed
+   half of vout, so every rising threshold read that much low. The taps had
+   been chosen on those readings. On a 1 kohm source the comparator decided
+   near vref times 48/19, and in 30 samples pg rose at up to 0.9527 V at
+   slow_cold and 0.9711 V at ss, 70 C with high R and C (signoff sim on the
+   tree of 062402a). Tap 20 alone brought them to 0.9055 and 0.9226 V, but
+   at 150 mV and tt pg then decided earlier on the slow rise, and
+   the pin's charge took vout to 0.795 V, under the 0.80 V of
+   pg_clean_150mv. Four other changes were run and not taken: 49 units with
+   taps 20 and 23 (0.8023 V there, but 0.9556 V in one sample at ss,
+   70 C), longer divider units for more lag (0.7999 V), and the mirror
+   with or without its headroom replica at W 2 L 8 (the replica held ready
+   at slow_cold, pg 0.40 V at 20 us; the mirror alone gave 0.7958 V). The
+   pull-up switch MP11 is now a regular-Vt pfet_01v8, W 4 L 0.5, whose
+   current near 0.9 V of output is about what the pump spares at 150 mV.
+   At 150 mV vout stays above 0.886 V (tt) and 0.891 V (fast_hot) after pg
+   rises, and at 0 C on the slow ramp the pin reaches half of vout up to
+   35 mV of output after the decision (make record-pg, signoff sim of the
+   start-up, brown-out and pg benches on the tree of ee5e4a0).

@@ -437,9 +437,9 @@ given. The sign-off figures of every row are in README.md.
        threshold at tt and fast_hot, so pg_early is read where pg rises.
      - startup at 150 mV, rows pg_rises_150mv (exactly one edge) and
        pg_clean_150mv (output after the rise 0.80 V or more) at tt and
-       fast_hot, pg_early. Below the input range, at 145 mV and tt, pg was
-       high for 12.6 us under 0.80 V with 5 pF and 4.3 us with 20 pF (80
-       and 100 us runs, design notes).
+       fast_hot, pg_early. Below the input range, at 145 mV and tt, pg
+       rises once and the output stays above 0.841 V (60 us run, signoff
+       sim on the tree of ee5e4a0).
    * - G5
      - ready saw vref from below only, with 1.8 mV of headroom margin.
      - the next mismatch draw breaks it
@@ -451,9 +451,9 @@ given. The sign-off figures of every row are in README.md.
        the bias's start (design notes, three changes run).
      - pg bench, rows ready_settled (30 samples a corner), ready_headroom
        (every corner, step and ramps of 0.01, 0.05 and 0.3 V/us) and
-       ready_headroom_mm (8 samples at slow_cold). ready_headroom_mm is
-       unmet by 0.5 mV in one sample and listed in signoff/pending with
-       three recorded attempts (design notes).
+       ready_headroom_mm (8 samples at slow_cold), met at 0.0099 V since
+       the rising tap moved to 20; over 30 samples three read under zero
+       (design notes).
    * - G6
      - The documents lagged the design, and model_8pct compared an output
        still recovering from the pin.
@@ -474,8 +474,9 @@ given. The sign-off figures of every row are in README.md.
    * - G8
      - The 6 pF pin against the 5 pF output, and no row on a dip.
      - pg could fall in normal operation
-     - Pull-up kept at 0.85 Mohm from the charge balance (design notes);
-       the falling taps give 0.76 to 0.78 V, set by the comparator at every
+     - Pull-up of 0.85 Mohm from the charge balance, behind a regular-Vt
+       switch that passes a few tenths of a uA near 0.9 V (design notes);
+       the falling tap gives 0.77 to 0.79 V, set by the comparator at every
        corner.
      - pg bench dip = 1, rows pg_dip_one_edge and pg_dip_low at every
        corner: one edge and the pin at 1.11 V or more in the dip at
@@ -484,3 +485,9 @@ given. The sign-off figures of every row are in README.md.
        rise; with the hold gated by the pin, scratch runs of the dip case
        give one edge and the pin at 1.19, 1.21 and 1.11 V at tt, slow_cold
        and fast_hot (design notes).
+   * - K1
+     - The pg bench's 100 kohm source sagged 45 mV as the pin charged; pg
+       rose over 0.95 V under mismatch.
+     - breaks pg_rise
+     - Window through 1 kohm, rising tap 20, regular-Vt pull-up switch.
+     - pg_rise, pg_rise_ss_hot_mm (30 samples), pg_clean_150mv.

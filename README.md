@@ -200,7 +200,7 @@ script in measure/ reads it and prints the figures.
 | supply | reference and pgcomp, vout raised to 1.0 V in 10 us through 1 kohm and held for 300 us | supply_na (mean of the last 20 us), pg_high |
 | modestart | input held at 100 mV with the gates seeded in quadrature or in phase, then raised to vdd over 4 us | phase_deg, amplitude_v |
 | noload | as startup at 250 mV with no load, 30 us (tank_cs1 and tank_cs2 as in startup) | vmax_v, vend_v |
-| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 100 kohm and 5 pF, held 30 us, then across the window, up to 0.97 V and down to 0.68 V at rate (0.0005 V/us) with faster legs outside the thresholds (static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate; ramp > 0 ramps from zero at that rate; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
+| pg | reference and pgcomp, vout to 0.7 V in 0.3 us through 1 kohm and 5 pF, held 30 us, then across the window, up to 1.0 V and down to 0.68 V at rate (0.0005 V/us) with faster legs outside the thresholds (static = 1, the default); static = 0 ramps 0.7 to 1.05 to 0.5 V at rate through 100 kohm; ramp > 0 ramps from zero at that rate through 100 kohm; weak = 1 settles vout above the threshold behind 200 kohm with 1 uA; dip = 1 settles vout at 1.4 V and dips it to 0.85 V and back | rise_v, fall_v, hyst_v, pg_edges, decide_v, dip_low_v, ready_err_pct, ready_v, headroom_v, ready_margin_v |
 | pump | pump alone, 30 MHz sine gates of 0.4 V through 100 ohm, 1.17 uA out | step1_v to step9_v, stage_min_v, vout_v |
 | clamp | clamp alone, vout swept from 0 to 2 V | leak_na, sink_1v8_ua |
 | clampramp | clamp alone, vout ramped at 0.1 V/us with 40 mV of 40 MHz ripple | onset_v, ripple_na |
@@ -308,11 +308,12 @@ at tt: the gate amplitude that gives 0.30 V at 1 uA from 100 mV for 7 to
 13 stages and one to ten times the saturation current, the output at the
 ring's measured 100 mV amplitude, and the pump at 200 mV for smaller
 amplitudes (about 10 minutes). `make plots` draws the datasheet's curves
-(doc/datasheet.rst) from those records and their raw files. Every record and plot in record/
-and doc/ is from the present design: record/pg_thresholds*.csv and
-doc/plot_pg.png from make record-pg on the tree of ac7b6c5, the
-self-capacitance record from make record-srf, and the others rerun on
-2026-12-24 on the circuit of deba630.
+(doc/datasheet.rst) from those records and their raw files. Every plot in
+doc/ is from the present design: make record-pg, record-vin, record-load
+and record-model ran on 2026-12-24 on the tree of ee5e4a0. The
+self-capacitance, power and stretch records come from the circuit of
+deba630, which differs from the present one only in pgcomp (rising tap 19
+and an LVT pull-up switch).
 `tclsh tools/doc_tables.tcl RUN FILE NAME ...` copies the row tables of
 a `signoff run` (build/signoff/NAME/spec/table.md, for copstart, crossings
 and core) into FILE, README.md under "Results" and doc/datasheet.rst under
