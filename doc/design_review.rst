@@ -123,7 +123,9 @@ another run. The worst value over the corners that the row covers is given.
      - a wrong-mode start would cost a third of the pump gain unseen
      - No design change was needed. A bench holds vin at 100 mV with the
        gates seeded in quadrature or in phase, then raises it to vdd over
-       4 us, slowly enough that the kick capacitors add nothing.
+       4 us, slowly enough that the kick capacitors add nothing. The seed
+       is given before the ring runs, so it covers a start on a slow
+       input, not a return from quadrature.
      - modestart at every corner, 150, 200 and 250 mV, both seeds, row
        antiphase_slow_start: 180.7 to 183.9 degrees over 18 runs, met.
    * - S3
