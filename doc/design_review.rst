@@ -427,8 +427,12 @@ given. The sign-off figures of every row are in README.md.
        and 1748 s at 1bacf30 (copstart spec 1403 and 1483 s, crossings
        spec 140 and 178 s), the tank now with zero self-capacitance
        parameters, with the figures of deba630 and no bench or run added;
-       the cause of the rise was not measured. 1748 s is 52 s under the
-       30 minute aim.
+       the cause of the rise was not measured. 1908 s at dd53c19
+       (copstart spec 1564 s, crossings spec 227 s), with the pg window
+       widened to 1.0 V and 31 pg runs added at ss, 70 C, is 108 s over the
+       30 minute aim, and its 14,020 s of CPU (user plus system, timed
+       around .ci/run) are over the 10,000 s that the plan now budgets
+       (design review F2, listed in signoff/pending).
        make sim now runs beside
        the tests once the netlists and layouts are built. res_xhigh_po's
        behavioural model doubles every die-level run (design notes).
