@@ -1327,3 +1327,15 @@ pg rose over 0.95 V under mismatch
    rises, and at 0 C on the slow ramp the pin reaches half of vout up to
    35 mV of output after the decision (make record-pg, signoff sim of the
    start-up, brown-out and pg benches on the tree of ee5e4a0).
+
+ready never rose at fs, 70 C with mismatch
+   On the pg bench's static window at fs, 70 C, ready stayed low in 13 of
+   30 mismatch samples, so pg never rose up to 1.0 V (signoff sim
+   signoff/crossings.toml pg --corner fs_hot --samples 30 on the tree of
+   ee5e4a0). Sample 2 did the same on b084bc6 with the 100 kohm window.
+   noroom stayed at 0.6 to 0.7 V with room about 20 mV under vdd (sample 4
+   rerun with noroom saved), which points to MPN's leakage against MNN's
+   one bias unit, the case of design review finding F1; the two currents
+   were not measured. In sample 2 the run then jumped to vout 1.13 V under
+   its 1 kohm source with no load, which was not investigated. Not fixed
+   yet: listed in signoff/pending as ready_fs_hot_mm.
