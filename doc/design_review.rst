@@ -431,8 +431,10 @@ given. The sign-off figures of every row are in README.md.
        (copstart spec 1564 s, crossings spec 227 s), with the pg window
        widened to 1.0 V and 31 pg runs added at ss, 70 C, is 108 s over the
        30 minute aim, and its 14,020 s of CPU (user plus system, timed
-       around .ci/run) are over the 10,000 s that the plan now budgets
-       (design review F2, listed in signoff/pending).
+       around .ci/run) are over the 10,000 s that the plan now budgets.
+       The same tree with documents only changed ran in 1723 s and
+       12,737 s of CPU at c68e11a (design review F2, listed in
+       signoff/pending).
        make sim now runs beside
        the tests once the netlists and layouts are built. res_xhigh_po's
        behavioural model doubles every die-level run (design notes).
